@@ -1,0 +1,242 @@
+Lodix column: calibration, trip staircase and checked conversions
+
+.include $ROOT/benches/pixel.spice
+.include $ROOT/spice/cascade.spice
+.include $ROOT/spice/drivers.spice
+.include $ROOT/spice/strip.spice
+.include $ROOT/spice/column.spice
+
+.param period = 2u
+.param half_tick = 125n
+.param t_release = 3.01u
+.param first_conversion = 3.75u
+.param cal_step = 500u
+.param injection = 1
+.param test_step = 2m
+.param trim_span = 9.4m
+
+* Supplies and bench levels
+vdd vdd_source 0 {vdd}
+rvdd vdd_source vdd 1
+vpix vpix_source 0 {vpix}
+rvpix vpix_source vpix 1
+vpre vpre_source 0 {vdd/2}
+rvpre vpre_source vpre 200
+cvpre vpre 0 100p
+vtrim_lo trim_lo_source 0 {vdd/2 - trim_span/2}
+rtrim_lo trim_lo_source vtrim_lo 200
+ctrim_lo vtrim_lo 0 100p
+vtrim_hi trim_hi_source 0 {vdd/2 + trim_span/2}
+rtrim_hi trim_hi_source vtrim_hi 200
+ctrim_hi vtrim_hi 0 100p
+
+* Pixel and reference pixel on 2 pF column lines
+vpixel_reset pixel_reset_source 0 pwl(0 0 0.4u 0 0.6u {vpix})
+rpixel_reset pixel_reset_source pixel_reset_b 1k
+vrow row_source 0 {vpix}
+rrow row_source row 1k
+xpixel col fd_step vpix pixel_reset_b row 0 pixel
+xpixel_ref colref fd_ref vpix pixel_reset_b row 0 pixel
+rstep_ref fd_ref 0 10k
+
+* Photon step
+* The conversion shape falls at half-tick 1 and returns at half-tick 15. Its size is the 500 uV
+* calibration step while cal_busy is high and the schedule below otherwise, scaled by the
+* injection factor that the first run measures.
+vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {14*half_tick - 2n} {period})
+vschedule schedule 0 pwl(0 {test_step}
++ {t_release - 0.5u} {test_step} {t_release - 0.5u + 1n} 0
++ {first_conversion + 29*period} 0
++ {first_conversion + 29*period + 1n} 250u {first_conversion + 30*period} 250u
++ {first_conversion + 30*period + 1n} 275u {first_conversion + 31*period} 275u
++ {first_conversion + 31*period + 1n} 300u {first_conversion + 32*period} 300u
++ {first_conversion + 32*period + 1n} 325u {first_conversion + 33*period} 325u
++ {first_conversion + 33*period + 1n} 350u {first_conversion + 34*period} 350u
++ {first_conversion + 34*period + 1n} 375u {first_conversion + 35*period} 375u
++ {first_conversion + 35*period + 1n} 400u {first_conversion + 36*period} 400u
++ {first_conversion + 36*period + 1n} 425u {first_conversion + 37*period} 425u
++ {first_conversion + 37*period + 1n} 450u {first_conversion + 38*period} 450u
++ {first_conversion + 38*period + 1n} 475u {first_conversion + 39*period} 475u
++ {first_conversion + 39*period + 1n} 500u {first_conversion + 40*period} 500u
++ {first_conversion + 40*period + 1n} 525u {first_conversion + 41*period} 525u
++ {first_conversion + 41*period + 1n} 550u {first_conversion + 42*period} 550u
++ {first_conversion + 42*period + 1n} 575u {first_conversion + 43*period} 575u
++ {first_conversion + 43*period + 1n} 600u {first_conversion + 44*period} 600u
++ {first_conversion + 44*period + 1n} 625u {first_conversion + 45*period} 625u
++ {first_conversion + 45*period + 1n} 650u {first_conversion + 46*period} 650u
++ {first_conversion + 46*period + 1n} 675u {first_conversion + 47*period} 675u
++ {first_conversion + 47*period + 1n} 700u {first_conversion + 48*period} 700u
++ {first_conversion + 48*period + 1n} 725u {first_conversion + 49*period} 725u
++ {first_conversion + 49*period + 1n} 750u {first_conversion + 50*period} 750u
++ {first_conversion + 50*period + 1n} 0 {first_conversion + 51*period} 0
++ {first_conversion + 51*period + 1n} 1m {first_conversion + 52*period} 1m
++ {first_conversion + 52*period + 1n} 0 {first_conversion + 53*period} 0
++ {first_conversion + 53*period + 1n} 1m {first_conversion + 54*period} 1m
++ {first_conversion + 54*period + 1n} 0 {first_conversion + 55*period} 0
++ {first_conversion + 55*period + 1n} 1m {first_conversion + 56*period} 1m
++ {first_conversion + 56*period + 1n} 0 {first_conversion + 57*period} 0
++ {first_conversion + 57*period + 1n} 1m {first_conversion + 58*period} 1m
++ {first_conversion + 58*period + 1n} 0 {first_conversion + 59*period} 0
++ {first_conversion + 59*period + 1n} 1m {first_conversion + 60*period} 1m
++ {first_conversion + 60*period + 1n} 0 {first_conversion + 61*period} 0
++ {first_conversion + 61*period + 1n} 1m {first_conversion + 62*period} 1m
++ {first_conversion + 62*period + 1n} 0 {first_conversion + 63*period} 0
++ {first_conversion + 63*period + 1n} 1m {first_conversion + 64*period} 1m
++ {first_conversion + 64*period + 1n} 0 {first_conversion + 65*period} 0
++ {first_conversion + 65*period + 1n} 1m {first_conversion + 66*period} 1m
++ {first_conversion + 66*period + 1n} 0 {first_conversion + 67*period} 0
++ {first_conversion + 67*period + 1n} 1m {first_conversion + 68*period} 1m
++ {first_conversion + 68*period + 1n} 0 {first_conversion + 69*period} 0
++ {first_conversion + 69*period + 1n} 1m {first_conversion + 70*period} 1m
++ {first_conversion + 70*period + 1n} 0 {first_conversion + 71*period} 0
++ {first_conversion + 71*period + 1n} 1m {first_conversion + 72*period} 1m
++ {first_conversion + 72*period + 1n} 0 {first_conversion + 73*period} 0
++ {first_conversion + 73*period + 1n} 1m {first_conversion + 74*period} 1m
++ {first_conversion + 74*period + 1n} 0 {first_conversion + 75*period} 0
++ {first_conversion + 75*period + 1n} 1m {first_conversion + 76*period} 1m
++ {first_conversion + 76*period + 1n} 0 {first_conversion + 77*period} 0
++ {first_conversion + 77*period + 1n} 1m {first_conversion + 78*period} 1m
++ {first_conversion + 78*period + 1n} 0 {first_conversion + 79*period} 0
++ {first_conversion + 79*period + 1n} 1m {first_conversion + 80*period} 1m
++ {first_conversion + 80*period + 1n} 0 {first_conversion + 81*period} 0
++ {first_conversion + 81*period + 1n} 1m {first_conversion + 82*period} 1m
++ {first_conversion + 82*period + 1n} 0)
+vreset_test reset_test 0 pwl(0 0 {t_release - 1.5u} 0 {t_release - 1.5u + 2n} 1 {t_release - 0.5u} 1 {t_release - 0.5u + 2n} 0)
+bstep step_drive 0 v = -injection * (v(reset_test) * v(schedule) + v(shape) * (v(cal_busy) > {vdd/2} ? cal_step : v(schedule)))
+rstep step_drive fd_step 10k
+
+* Clock and reset
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {half_tick - 1n} {period/8})
+rclock clock_source clock 1k
+vreset reset_source 0 pwl(0 0 {t_release} 0 {t_release + 2n} {vdd})
+rreset reset_source reset_n 1k
+vbypass bypass 0 0
+vcode code_zero 0 0
+
+* Column logic under d_cosim
+.model logic d_cosim simulation="$ROOT/build/cosim/column_logic.so"
+.model to_logic adc_bridge in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=100p fall_delay=100p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n
+abridge_in [clock reset_n dout bypass code_zero code_zero code_zero code_zero code_zero code_zero]
++ [d_clock d_reset d_dout d_bypass d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] to_logic
+alogic [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_bypass d_dout d_reset d_clock]
++ [d_done d_busy d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_step d_inhold d_strobe
++ d_sh3 d_sh2 d_sh1 d_frz4 d_frz3 d_frz2 d_frz1 d_rel4 d_rel3 d_rel2 d_rel1
++ d_pre4 d_pre3 d_pre2 d_pre1 d_rst4 d_rst3 d_rst2 d_rst1] logic
+abridge_out [d_done d_busy d_half d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_step d_inhold d_strobe
++ d_sh3 d_sh2 d_sh1 d_frz4 d_frz3 d_frz2 d_frz1 d_rel4 d_rel3 d_rel2 d_rel1
++ d_pre4 d_pre3 d_pre2 d_pre1 d_rst4 d_rst3 d_rst2 d_rst1]
++ [cal_done cal_busy l_half l_trim5 l_trim4 l_trim3 l_trim2 l_trim1 l_trim0 l_step l_inhold l_strobe
++ l_sh3 l_sh2 l_sh1 l_frz4 l_frz3 l_frz2 l_frz1 l_rel4 l_rel3 l_rel2 l_rel1
++ l_pre4 l_pre3 l_pre2 l_pre1 l_rst4 l_rst3 l_rst2 l_rst1] to_analog
+
+* Logic output impedance, about that of a small standard cell
+rout_half l_half half 2k
+rout_trim5 l_trim5 trim5 2k
+rout_trim4 l_trim4 trim4 2k
+rout_trim3 l_trim3 trim3 2k
+rout_trim2 l_trim2 trim2 2k
+rout_trim1 l_trim1 trim1 2k
+rout_trim0 l_trim0 trim0 2k
+rout_step l_step step_in 2k
+rout_inhold l_inhold inhold_in 2k
+rout_strobe l_strobe strobe_in 2k
+rout_sh3 l_sh3 sh3 2k
+rout_sh2 l_sh2 sh2 2k
+rout_sh1 l_sh1 sh1 2k
+rout_frz4 l_frz4 frz4 2k
+rout_frz3 l_frz3 frz3 2k
+rout_frz2 l_frz2 frz2 2k
+rout_frz1 l_frz1 frz1 2k
+rout_rel4 l_rel4 rel4 2k
+rout_rel3 l_rel3 rel3 2k
+rout_rel2 l_rel2 rel2 2k
+rout_rel1 l_rel1 rel1 2k
+rout_pre4 l_pre4 pre4 2k
+rout_pre3 l_pre3 pre3 2k
+rout_pre2 l_pre2 pre2 2k
+rout_pre1 l_pre1 pre1 2k
+rout_rst4 l_rst4 rst4 2k
+rout_rst3 l_rst3 rst3 2k
+rout_rst2 l_rst2 rst2 2k
+rout_rst1 l_rst1 rst1 2k
+
+* Column under test
+xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
++ frz1 rst1 pre1 rel1 sh1 frz2 rst2 pre2 rel2 sh2 frz3 rst3 pre3 rel3 sh3 frz4 rst4 pre4 rel4
++ strobe_in inhold_in step_in trim5 trim4 trim3 trim2 trim1 trim0 half dout column
+
+* Bench values for the control script
+.csparam supply = {vdd}
+.csparam t_release = {t_release}
+.csparam t_first = {first_conversion}
+.csparam t_period = {period}
+.csparam t_half = {half_tick}
+.csparam test_size = {test_step}
+
+.control
+set num_threads=1
+save v(col) v(colref) v(dout) v(cal_busy) v(cal_done) v(schedule) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+
+* Measure the pixel's injection factor while the logic is held in reset
+tran 2n $&t_release
+let t_before = t_release - 1.6e-6
+let t_after = t_release - 0.6e-6
+let column_step = v(colref) - v(col)
+meas tran column_before find column_step at=$&t_before
+meas tran column_after find column_step at=$&t_after
+let factor = (column_after - column_before) / test_size
+echo "injection_factor = $&factor"
+if factor lt 0.02
+  echo "column: the pixel step does not reach the column"
+  quit 1
+end
+
+* Run the column with the step scaled to the column
+let inverse = 1 / factor
+alterparam injection = $&inverse
+reset
+let t_stop = t_first + 84 * t_period
+tran 2n $&t_stop
+
+* Sample the run into a table for scripts/column_figures.py
+* Each conversion's decision is read one conversion later at half-tick 14, as the logic does.
+* The step is taken on the column itself, from before it to the end of stage 1's window.
+let column_step = v(colref) - v(col)
+echo "first_conversion $&t_first" > column_table.txt
+echo "period $&t_period" >> column_table.txt
+echo "supply $&supply" >> column_table.txt
+let threshold = supply / 2
+meas tran done_time when v(cal_done)=$&threshold rise=1
+echo "done_time $&done_time" >> column_table.txt
+
+let bit = 0
+let t_code = t_first + 82 * t_period
+foreach name trim0 trim1 trim2 trim3 trim4 trim5
+  meas tran level find v($name) at=$&t_code
+  echo "trim $&bit $&level" >> column_table.txt
+  let bit = bit + 1
+end
+echo "staircase 29 49" >> column_table.txt
+echo "checked 51 82" >> column_table.txt
+
+let conversion = 0
+while conversion lt 83
+  let t_step = t_first + conversion * t_period + 7 * t_half
+  let t_read = t_first + (conversion + 1) * t_period + 14 * t_half
+  let t_before = t_first + conversion * t_period + 100e-9
+  let t_after = t_step - 10e-9
+  meas tran nominal find v(schedule) at=$&t_step
+  meas tran busy find v(cal_busy) at=$&t_step
+  meas tran decision find v(dout) at=$&t_read
+  meas tran level_before find column_step at=$&t_before
+  meas tran level_after find column_step at=$&t_after
+  let calibrating = busy gt threshold
+  let nominal_uv = calibrating * 500 + (1 - calibrating) * nominal * 1e6
+  let size = level_after - level_before
+  echo "conversion $&conversion $&nominal_uv $&decision $&size" >> column_table.txt
+  let conversion = conversion + 1
+end
+.endc
+
+.end

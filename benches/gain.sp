@@ -1,0 +1,301 @@
+Lodix column gain, trim LSB and stage excursions
+
+.include $ROOT/benches/pixel.spice
+.include $ROOT/benches/phases.spice
+.include $ROOT/spice/cascade.spice
+.include $ROOT/spice/drivers.spice
+.include $ROOT/spice/strip.spice
+.include $ROOT/spice/column.spice
+
+.param h = 125n
+.param period = '16*h'
+.param t0 = 1u
+.param conversions = 13
+.param injection = 0.118
+.param trim_span = 9.4m
+
+* Supplies and bench levels
+vdd vdd_source 0 {vdd}
+rvdd vdd_source vdd 1
+vpix vpix_source 0 {vpix}
+rvpix vpix_source vpix 1
+vpre vpre_source 0 {vdd/2}
+rvpre vpre_source vpre 200
+cvpre vpre 0 100p
+vtrim_lo trim_lo_source 0 {vdd/2 - trim_span/2}
+rtrim_lo trim_lo_source vtrim_lo 200
+ctrim_lo vtrim_lo 0 100p
+vtrim_hi trim_hi_source 0 {vdd/2 + trim_span/2}
+rtrim_hi trim_hi_source vtrim_hi 200
+ctrim_hi vtrim_hi 0 100p
+
+* Pixel and reference pixel on 2 pF column lines
+vpixel_reset pixel_reset_source 0 pwl(0 0 0.4u 0 0.6u {vpix})
+rpixel_reset pixel_reset_source pixel_reset_b 1k
+vrow row_source 0 {vpix}
+rrow row_source row 1k
+xpixel col fd_step vpix pixel_reset_b row 0 pixel
+xpixel_ref colref fd_ref vpix pixel_reset_b row 0 pixel
+rstep_ref fd_ref 0 10k
+
+* Conversion schedule
+* Conversion 0 is warm-up. Conversions 1 to 6 take 0 and 1 mV at codes 32, 0 and 63. Conversions
+* 7 to 12 take each code pair 15/16, 31/32 and 47/48 at a step between its two trip points, so the
+* cascade stays linear there. Code and step change at mid half-tick 15, while the input hold is closed
+* and the trim step is low.
+vsize size 0 pwl(0 0
++ {t0 + 2*period - h/2} 0 {t0 + 2*period - h/2 + 2n} 1m
++ {t0 + 3*period - h/2} 1m {t0 + 3*period - h/2 + 2n} 0
++ {t0 + 4*period - h/2} 0 {t0 + 4*period - h/2 + 2n} 1m
++ {t0 + 5*period - h/2} 1m {t0 + 5*period - h/2 + 2n} 0
++ {t0 + 6*period - h/2} 0 {t0 + 6*period - h/2 + 2n} 1m
++ {t0 + 7*period - h/2} 1m {t0 + 7*period - h/2 + 2n} -1.65m
++ {t0 + 9*period - h/2} -1.65m {t0 + 9*period - h/2 + 2n} -0.05m
++ {t0 + 11*period - h/2} -0.05m {t0 + 11*period - h/2 + 2n} 1.55m)
+vcode5 code5_source 0 pwl(0 {vdd}
++ {t0 + 3*period - h/2} {vdd} {t0 + 3*period - h/2 + 2n} 0
++ {t0 + 5*period - h/2} 0 {t0 + 5*period - h/2 + 2n} {vdd}
++ {t0 + 7*period - h/2} {vdd} {t0 + 7*period - h/2 + 2n} 0
++ {t0 + 10*period - h/2} 0 {t0 + 10*period - h/2 + 2n} {vdd})
+vcode4 code4_source 0 pwl(0 0
++ {t0 + 5*period - h/2} 0 {t0 + 5*period - h/2 + 2n} {vdd}
++ {t0 + 7*period - h/2} {vdd} {t0 + 7*period - h/2 + 2n} 0
++ {t0 + 8*period - h/2} 0 {t0 + 8*period - h/2 + 2n} {vdd}
++ {t0 + 10*period - h/2} {vdd} {t0 + 10*period - h/2 + 2n} 0
++ {t0 + 12*period - h/2} 0 {t0 + 12*period - h/2 + 2n} {vdd})
+vcode_low code_low_source 0 pwl(0 0
++ {t0 + 5*period - h/2} 0 {t0 + 5*period - h/2 + 2n} {vdd}
++ {t0 + 8*period - h/2} {vdd} {t0 + 8*period - h/2 + 2n} 0
++ {t0 + 9*period - h/2} 0 {t0 + 9*period - h/2 + 2n} {vdd}
++ {t0 + 10*period - h/2} {vdd} {t0 + 10*period - h/2 + 2n} 0
++ {t0 + 11*period - h/2} 0 {t0 + 11*period - h/2 + 2n} {vdd}
++ {t0 + 12*period - h/2} {vdd} {t0 + 12*period - h/2 + 2n} 0)
+rcode5 code5_source code5 5k
+rcode4 code4_source code4 5k
+rcode3 code_low_source code3 5k
+rcode2 code_low_source code2 5k
+rcode1 code_low_source code1 5k
+rcode0 code_low_source code0 5k
+vhalf half_source 0 0
+rhalf half_source half 5k
+
+* Photon step
+* The step falls at half-tick 1 and returns at half-tick 15, scaled from the column to fd_step by the
+* pixel's nominal injection. The bench measures the real column step in every conversion.
+vshape shape 0 pulse(0 1 {t0 + h} 2n 2n {14*h - 2n} {period})
+bstep step_drive 0 v = -v(shape) * v(size) / {injection}
+rstep step_drive fd_step 10k
+
+* Phases in place of the logic
+xphases frz1 rst1 pre1 rel1 sh1 frz2 rst2 pre2 rel2 sh2 frz3 rst3 pre3 rel3 sh3 frz4 rst4 pre4 rel4
++ strobe_in inhold_in step_in 0 phases level={vdd} first={t0} half_tick={h}
+
+* Column under test
+xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
++ frz1 rst1 pre1 rel1 sh1 frz2 rst2 pre2 rel2 sh2 frz3 rst3 pre3 rel3 sh3 frz4 rst4 pre4 rel4
++ strobe_in inhold_in step_in code5 code4 code3 code2 code1 code0 half dout column
+
+* Bench values for the control script
+.csparam supply = {vdd}
+.csparam t_first = {t0}
+.csparam t_period = {period}
+.csparam t_half = {h}
+.csparam t_stop = {t0 + conversions*period + 40n}
+
+.control
+set num_threads=1
+save v(col) v(colref) v(vpre) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.strobe)
++ v(xcolumn.xstrip.xcascade.s1p) v(xcolumn.xstrip.xcascade.s1n)
++ v(xcolumn.xstrip.xcascade.s2p) v(xcolumn.xstrip.xcascade.s2n)
++ v(xcolumn.xstrip.xcascade.s3p) v(xcolumn.xstrip.xcascade.s3n)
++ v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
++ v(xcolumn.xstrip.xcascade.xstage1.gnp) v(xcolumn.xstrip.xcascade.xstage1.snp)
++ v(xcolumn.xstrip.xcascade.xstage2.gnp) v(xcolumn.xstrip.xcascade.xstage2.snp)
++ v(xcolumn.xstrip.xcascade.xstage3.gnp) v(xcolumn.xstrip.xcascade.xstage3.snp)
++ v(xcolumn.xstrip.xcascade.xstage4.gnp) v(xcolumn.xstrip.xcascade.xstage4.snp)
+echo "gain: running 13 conversions"
+tran 2n $&t_stop
+
+* resample on the 2 ns grid, so each sample is read by index
+echo "gain: measuring"
+let grid = 2n
+let column_wave = v(colref) - v(col)
+let input_wave = v(xcolumn.inp) - v(xcolumn.inn)
+let d1_wave = v(xcolumn.xstrip.xcascade.s1p) - v(xcolumn.xstrip.xcascade.s1n)
+let d2_wave = v(xcolumn.xstrip.xcascade.s2p) - v(xcolumn.xstrip.xcascade.s2n)
+let d3_wave = v(xcolumn.xstrip.xcascade.s3p) - v(xcolumn.xstrip.xcascade.s3n)
+let d4_wave = v(xcolumn.xstrip.outp) - v(xcolumn.xstrip.outn)
+let e1p_wave = abs(v(xcolumn.xstrip.xcascade.s1p) - v(vpre))
+let e1n_wave = abs(v(xcolumn.xstrip.xcascade.s1n) - v(vpre))
+let e2p_wave = abs(v(xcolumn.xstrip.xcascade.s2p) - v(vpre))
+let e2n_wave = abs(v(xcolumn.xstrip.xcascade.s2n) - v(vpre))
+let e3p_wave = abs(v(xcolumn.xstrip.xcascade.s3p) - v(vpre))
+let e3n_wave = abs(v(xcolumn.xstrip.xcascade.s3n) - v(vpre))
+let e4p_wave = abs(v(xcolumn.xstrip.outp) - v(vpre))
+let e4n_wave = abs(v(xcolumn.xstrip.outn) - v(vpre))
+let g1_wave = v(xcolumn.xstrip.xcascade.xstage1.gnp)
+let g2_wave = v(xcolumn.xstrip.xcascade.xstage2.gnp)
+let g3_wave = v(xcolumn.xstrip.xcascade.xstage3.gnp)
+let g4_wave = v(xcolumn.xstrip.xcascade.xstage4.gnp)
+let n1_wave = v(xcolumn.xstrip.xcascade.xstage1.snp)
+let n2_wave = v(xcolumn.xstrip.xcascade.xstage2.snp)
+let n3_wave = v(xcolumn.xstrip.xcascade.xstage3.snp)
+let n4_wave = v(xcolumn.xstrip.xcascade.xstage4.snp)
+let strobe_wave = v(xcolumn.strobe)
+linearize column_wave input_wave d1_wave d2_wave d3_wave d4_wave e1p_wave e1n_wave e2p_wave e2n_wave
++ e3p_wave e3n_wave e4p_wave e4n_wave g1_wave g2_wave g3_wave g4_wave n1_wave n2_wave n3_wave n4_wave
++ strobe_wave
+
+* find the strobe of conversion 1, from the start of its 10% rise
+let threshold = supply / 10
+let strobe_from = t_first + t_period - 10n
+meas tran strobe_time when strobe_wave=$&threshold rise=1 from=$&strobe_from
+let strobe_delay = strobe_time - t_first - t_period
+let strobe_delay_ns = strobe_delay * 1e9
+echo "strobe_delay_ns = $&strobe_delay_ns"
+
+* sample every conversion
+* Each stage is read just before the next stage's short (or the strobe) for its output, and just
+* before its own freeze for its transfer device.
+let count = 13
+let column_step = vector(count) * 0
+let input_step = vector(count) * 0
+let d1 = vector(count) * 0
+let d2 = vector(count) * 0
+let d3 = vector(count) * 0
+let d4 = vector(count) * 0
+let g1 = vector(count) * 0
+let g2 = vector(count) * 0
+let g3 = vector(count) * 0
+let g4 = vector(count) * 0
+let n1 = vector(count) * 0
+let n2 = vector(count) * 0
+let n3 = vector(count) * 0
+let n4 = vector(count) * 0
+let excursion = vector(4) * 0
+let conversion = 1
+while conversion lt count
+  let start = t_first + conversion * t_period
+  let before = floor((start + 100n) / grid + 0.5)
+  let after = floor((start + 7 * t_half - 10n) / grid + 0.5)
+  let column_step[conversion] = column_wave[after] - column_wave[before]
+  let input_step[conversion] = input_wave[after] - input_wave[before]
+
+  let at1 = floor((start + 8 * t_half - 4n) / grid + 0.5)
+  let at2 = floor((start + 11 * t_half - 4n) / grid + 0.5)
+  let at3 = floor((start + 14 * t_half - 4n) / grid + 0.5)
+  let at4 = floor((start + t_period + strobe_delay) / grid)
+  let d1[conversion] = d1_wave[at1]
+  let d2[conversion] = d2_wave[at2]
+  let d3[conversion] = d3_wave[at3]
+  let d4[conversion] = d4_wave[at4]
+
+  let frozen1 = floor((start + 7 * t_half - 4n) / grid + 0.5)
+  let frozen2 = floor((start + 10 * t_half - 4n) / grid + 0.5)
+  let frozen3 = floor((start + 13 * t_half - 4n) / grid + 0.5)
+  let frozen4 = floor((start + 16 * t_half - 4n) / grid + 0.5)
+  let g1[conversion] = g1_wave[frozen1]
+  let g2[conversion] = g2_wave[frozen2]
+  let g3[conversion] = g3_wave[frozen3]
+  let g4[conversion] = g4_wave[frozen4]
+  let n1[conversion] = n1_wave[frozen1]
+  let n2[conversion] = n2_wave[frozen2]
+  let n3[conversion] = n3_wave[frozen3]
+  let n4[conversion] = n4_wave[frozen4]
+
+  let released1 = floor((start + t_half) / grid + 0.5)
+  let released2 = floor((start + 8 * t_half) / grid + 0.5)
+  let released3 = floor((start + 11 * t_half) / grid + 0.5)
+  let released4 = floor((start + 14 * t_half) / grid + 0.5)
+  let worst1 = vecmax(e1p_wave[released1,frozen1])
+  let worst1 = (worst1 + vecmax(e1n_wave[released1,frozen1]) + abs(worst1 - vecmax(e1n_wave[released1,frozen1]))) / 2
+  let worst2 = vecmax(e2p_wave[released2,frozen2])
+  let worst2 = (worst2 + vecmax(e2n_wave[released2,frozen2]) + abs(worst2 - vecmax(e2n_wave[released2,frozen2]))) / 2
+  let worst3 = vecmax(e3p_wave[released3,frozen3])
+  let worst3 = (worst3 + vecmax(e3n_wave[released3,frozen3]) + abs(worst3 - vecmax(e3n_wave[released3,frozen3]))) / 2
+  let worst4 = vecmax(e4p_wave[released4,frozen4])
+  let worst4 = (worst4 + vecmax(e4n_wave[released4,frozen4]) + abs(worst4 - vecmax(e4n_wave[released4,frozen4]))) / 2
+  let excursion[0] = (excursion[0] + worst1 + abs(excursion[0] - worst1)) / 2
+  let excursion[1] = (excursion[1] + worst2 + abs(excursion[1] - worst2)) / 2
+  let excursion[2] = (excursion[2] + worst3 + abs(excursion[2] - worst3)) / 2
+  let excursion[3] = (excursion[3] + worst4 + abs(excursion[3] - worst4)) / 2
+  let conversion = conversion + 1
+end
+echo "gain: conversion, column step (uV), comparator input (mV)"
+let conversion = 1
+while conversion lt count
+  let step_uv = column_step[conversion] * 1e6
+  let d4_mv = d4[conversion] * 1e3
+  echo "gain: $&conversion $&step_uv $&d4_mv"
+  let conversion = conversion + 1
+end
+
+* gain at code 32 from conversions 1 (0 mV) and 2 (1 mV)
+let step_change = column_step[2] - column_step[1]
+let column_step_uv = step_change * 1e6
+let gain_vv = (d4[2] - d4[1]) / step_change
+let input_division = (input_step[2] - input_step[1]) / step_change
+let stage1_gain = (d1[2] - d1[1]) / (input_step[2] - input_step[1])
+let stage2_gain = (d2[2] - d2[1]) / (d1[2] - d1[1])
+let stage3_gain = (d3[2] - d3[1]) / (d2[2] - d2[1])
+let stage4_gain = (d4[2] - d4[1]) / (d3[2] - d3[1])
+echo "column_step_uv = $&column_step_uv"
+echo "gain_vv = $&gain_vv"
+echo "input_division = $&input_division"
+echo "stage1_gain = $&stage1_gain"
+echo "stage2_gain = $&stage2_gain"
+echo "stage3_gain = $&stage3_gain"
+echo "stage4_gain = $&stage4_gain"
+
+* transfer fraction of the side-p NMOS, its source change over its gate change
+let stage1_transfer = (n1[2] - n1[1]) / (g1[2] - g1[1])
+let stage2_transfer = (n2[2] - n2[1]) / (g2[2] - g2[1])
+let stage3_transfer = (n3[2] - n3[1]) / (g3[2] - g3[1])
+let stage4_transfer = (n4[2] - n4[1]) / (g4[2] - g4[1])
+echo "stage1_transfer = $&stage1_transfer"
+echo "stage2_transfer = $&stage2_transfer"
+echo "stage3_transfer = $&stage3_transfer"
+echo "stage4_transfer = $&stage4_transfer"
+
+* excursion from vpre, worst side over every conversion from release to freeze
+let stage1_excursion_mv = excursion[0] * 1e3
+let stage2_excursion_mv = excursion[1] * 1e3
+let stage3_excursion_mv = excursion[2] * 1e3
+let stage4_excursion_mv = excursion[3] * 1e3
+echo "stage1_excursion_mv = $&stage1_excursion_mv"
+echo "stage2_excursion_mv = $&stage2_excursion_mv"
+echo "stage3_excursion_mv = $&stage3_excursion_mv"
+echo "stage4_excursion_mv = $&stage4_excursion_mv"
+
+* trim LSB through the pixel path
+* Codes 0 and 63 overdrive stage 4, so their trip points are read on stage 1's frozen difference,
+* which the later stages only pass on. Both step sizes are averaged.
+let stage1_per_volt = (d1[2] - d1[1]) / step_change
+let trip0 = (column_step[3] + column_step[4] - (d1[3] + d1[4]) / stage1_per_volt) / 2
+let trip63 = (column_step[5] + column_step[6] - (d1[5] + d1[6]) / stage1_per_volt) / 2
+let trim_lsb_uv = (trip63 - trip0) / 63 * 1e6
+let trim_range_low_uv = trip0 * 1e6
+let trim_range_high_uv = trip63 * 1e6
+echo "trim_lsb_uv = $&trim_lsb_uv"
+echo "trim_range_low_uv = $&trim_range_low_uv"
+echo "trim_range_high_uv = $&trim_range_high_uv"
+
+* trip change at the major code transitions
+* This is a linear estimate: each trip point is the column step less the comparator input divided
+* by gain_vv, with the step placed between the pair's trip points.
+let trip = column_step - d4 / gain_vv
+let trip_32_uv = (trip[1] + trip[2]) / 2 * 1e6
+let code_step_15_16_uv = (trip[8] - trip[7]) * 1e6
+let code_step_31_32_uv = (trip[10] - trip[9]) * 1e6
+let code_step_47_48_uv = (trip[12] - trip[11]) * 1e6
+let code_step_max_uv = code_step_15_16_uv
+let code_step_max_uv = (code_step_max_uv + code_step_31_32_uv + abs(code_step_max_uv - code_step_31_32_uv)) / 2
+let code_step_max_uv = (code_step_max_uv + code_step_47_48_uv + abs(code_step_max_uv - code_step_47_48_uv)) / 2
+echo "trip_32_uv = $&trip_32_uv"
+echo "code_step_15_16_uv = $&code_step_15_16_uv"
+echo "code_step_31_32_uv = $&code_step_31_32_uv"
+echo "code_step_47_48_uv = $&code_step_47_48_uv"
+echo "code_step_max_uv = $&code_step_max_uv"
+.endc
+
+.end

@@ -1,0 +1,47 @@
+* CTA cascade
+
+.subckt cascade inp inn outp outn vbn vbp vpre
++ reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b
++ reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b
++ reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b
++ reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b
++ vdd vss
+
+* stage 1, Ct 5 pF per device for the transfer noise
+* Its release and short switches are wide because they must move the padded 1.2 pF outputs
+* near mid-rail at 1.62 V and -40 C, where a 1 um switch is above 400 kOhm.
+xstage1 inp inn s1p s1n vbn vbp vpre
++ reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b vdd vss
++ cta wnmos=2 lnmos=0.35 wpmos=4 lpmos=0.35 ct_side=50 cc_side=7 whold=0.84 wswitch=8
+
+* stage 2, Ct 0.5 pF
+xstage2 s1p s1n s2p s2n vbn vbp vpre
++ reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b vdd vss
++ cta wnmos=0.42 lnmos=0.5 wpmos=0.84 lpmos=0.5 ct_side=16 cc_side=5.4 whold=0.84 wswitch=2
+
+* stage 3, Ct 0.5 pF
+xstage3 s2p s2n s3p s3n vbn vbp vpre
++ reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b vdd vss
++ cta wnmos=0.42 lnmos=0.5 wpmos=0.84 lpmos=0.5 ct_side=16 cc_side=5.4 whold=0.84 wswitch=2
+
+* stage 4, Ct 70 fF against the comparator load
+xstage4 s3p s3n outp outn vbn vbp vpre
++ reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b vdd vss
++ cta wnmos=0.42 lnmos=1 wpmos=0.84 lpmos=1 ct_side=5.8 cc_side=5.4 whold=0.84 wswitch=1
+
+* stage 1 output load
+* Stage 1 needs a 5 pF Ct for its noise, so its output is padded to keep Ct/Co near 8. A padding
+* capacitor to vss is used rather than a larger stage-2 Cc, because every freeze and hold swings Cc.
+xpad1p s1p vss sky130_fd_pr__cap_mim_m3_1 W=21.7 L=21.7 MF=1
+xpad1n s1n vss sky130_fd_pr__cap_mim_m3_1 W=21.7 L=21.7 MF=1
+
+* estimated wire loads, replaced by extraction once the strip is drawn
+cwire1p s1p vss 4f
+cwire1n s1n vss 4f
+cwire2p s2p vss 4f
+cwire2n s2n vss 4f
+cwire3p s3p vss 4f
+cwire3n s3n vss 4f
+cwire4p outp vss 3f
+cwire4n outn vss 3f
+.ends cascade

@@ -1,0 +1,25 @@
+* Lodix column strip
+
+.subckt strip inp inn vbn vbp vpre vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step
++ reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b reset2
++ reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b reset3 reset3_b hold3
++ hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b reset4 reset4_b hold4 hold4_b
++ release4 release4_b freeze4 freeze4_b short4 short4_b strobe dout vdd vss
+
+* cascade
+xcascade inp inn outp outn vbn vbp vpre reset1 reset1_b hold1 hold1_b release1 release1_b freeze1
++ freeze1_b short1 short1_b reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b
++ short2 short2_b reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3
++ short3_b reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b vdd
++ vss cascade
+
+* latch comparator on the last stage
+xcomparator outp outn strobe dout vdd vss comparator
+
+* trim array on the first stage's inputs
+xtrim inp inn vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step vdd vss trim
+
+* estimated wiring, replaced by extraction once the strip is drawn
+cwire_outp outp vss 3f
+cwire_outn outn vss 3f
+.ends strip

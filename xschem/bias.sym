@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname wbn=@wbn lbn=@lbn wbp=@wbp lbp=@lbp rseg=@rseg"
+template="name=x1 wbn=0.42 lbn=10 wbp=0.5 lbp=1 rseg=99"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 140 60 140 {}
+L 4 -60 -20 -60 140 {}
+L 4 60 -20 60 140 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
+L 7 -80 0 -60 0 {}
+T {vdd} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=vss dir=inout}
+L 7 -80 20 -60 20 {}
+T {vss} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=vsink dir=out}
+L 7 -80 40 -60 40 {}
+T {vsink} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vcasc dir=out}
+L 7 -80 60 -60 60 {}
+T {vcasc} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vbn dir=out}
+L 7 -80 80 -60 80 {}
+T {vbn} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vbp dir=out}
+L 7 -80 100 -60 100 {}
+T {vbp} -55 94 0 0 0.15 0.15 {}
+T {@symname} -50 145 0 0 0.2 0.2 {}
+T {@name} -50 -40 0 0 0.2 0.2 {}
