@@ -6,6 +6,9 @@ Lodix column: calibration, trip staircase and checked conversions
 .include $ROOT/spice/strip.spice
 .include $ROOT/spice/column.spice
 
+* KLU factors this circuit faster than the default solver, with the same tolerances
+.option klu
+
 .param period = 2u
 .param half_tick = 125n
 .param t_release = 3.01u
@@ -116,7 +119,7 @@ vcode code_zero 0 0
 * Column logic under d_cosim
 .model logic d_cosim simulation="$ROOT/build/cosim/column_logic.so"
 .model to_logic adc_bridge in_low={vdd*0.4} in_high={vdd*0.6} rise_delay=100p fall_delay=100p
-.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=0.5n t_fall=0.5n
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1n t_fall=1n
 abridge_in [clock reset_n dout bypass code_zero code_zero code_zero code_zero code_zero code_zero]
 + [d_clock d_reset d_dout d_bypass d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] to_logic
 alogic [d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_bypass d_dout d_reset d_clock]
@@ -179,7 +182,7 @@ set num_threads=1
 save v(col) v(colref) v(dout) v(cal_busy) v(cal_done) v(schedule) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * Measure the pixel's injection factor while the logic is held in reset
-tran 2n $&t_release
+tran 50n $&t_release
 let t_before = t_release - 1.6e-6
 let t_after = t_release - 0.6e-6
 let column_step = v(colref) - v(col)
@@ -197,7 +200,7 @@ let inverse = 1 / factor
 alterparam injection = $&inverse
 reset
 let t_stop = t_first + 84 * t_period
-tran 2n $&t_stop
+tran 50n $&t_stop
 
 * Sample the run into a table for scripts/column_figures.py
 * Each conversion's decision is read one conversion later at half-tick 14, as the logic does.

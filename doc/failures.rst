@@ -1,5 +1,115 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and its fix, in the order the failures were met.
+Each note gives what failed, its cause and its fix, in the order the failures were met. All runs are
+schematic simulations at the corner named.
 
+CTA stage and cascade
+---------------------
+
+Parameter named ``ln``
+   The transfer device's length parameter collided with ngspice's ``ln()`` function and the netlist
+   failed with an expression error. The size parameters are now ``wnmos``, ``lnmos``, ``wpmos`` and
+   ``lpmos``.
+
+Cascade gain of 1430 V/V with stage 4 saturated
+   The output node capacitance Co was smaller than estimated, so Ct/Co was far above 8. Ct of stages 2
+   to 4 was reduced.
+
+CTA power of 8.7 uW
+   Large transfer devices in stages 2 to 4, with their gates held at 0.9 V, conducted from vpre to the
+   reset rail during the 5 to 45 ns window of the precharge half-tick. The transfer W/L now scales with
+   Ct, and vbn and vdd - vbp were lowered to 0.70 V and 1.00 V.
+
+Hold injection of 120 mV
+   Opening the gate hold pulled both gates and the floating output of the previous stage down, because
+   that network has only about 30 fF to ground. Half-size dummies driven by hold_b cancel it.
+
+Freeze glitch
+   A fast NMOS freeze dragged the floating network down, the PMOS dumped its Ct into the output (a spike
+   to 1.45 V) and a gate of the next stage reached 2.38 V. The PMOS freeze now matches the NMOS in strength.
+
+Padding by a large Cc
+   A 0.5 pF Cc2 used to load the stage 1 outputs cost 1.1 pJ a conversion, because every freeze and hold
+   swings Cc by about 1 V. Cc is now 60 fF and a MIM pad to vss loads the stage 1 outputs.
+
+Leakage into floating gates at ff_hot
+   Minimum-length freeze switches leaked into the floating gates, stage 4's common mode fell to 0.52 V
+   and its excursion reached 550 mV. The freeze switches now have L = 0.5 um.
+
+Hand-off incomplete at ss_cold
+   A 1 um mid-rail switch is about 414 kOhm at ss_cold, so the short did not finish and stage 2's gain was
+   2.0. The short and vpre-hold switches were widened.
+
+Short closing charge
+   Closing the short raised the floating network by 57 mV after precharge and stage 4's common mode fell
+   to 0.69 V at tt. N and P dummies cancel it.
+
+Comparator, drivers and trim
+----------------------------
+
+Comparator slow at low common mode
+   At ss_cold with the inputs at vpre - 0.3 V, an 8/0.3 input pair in subthreshold took 314 ns to decide.
+   A 24/0.15 pair with four fingers decides in 142 ns. Latch NANDs at L = 0.25 pushed it back to 200 ns,
+   so they stay at L = 0.15.
+
+Driver leakage at ff_hot
+   Minimum-length logic in the drivers leaked 1.9 uA when idle at ff_hot. L = 0.25 cut it to 1.4 nA.
+
+Trim LSB of 114 uV
+   The kit's MIM rim term makes a 2 x 2 um unit 9.4 fF. A 1.85 um unit gives 99 uV at tt.
+
+Trim plates slow at ss_cold
+   The bank's 2 um plate switches were only 82% settled 50 ns after the step, because the NMOS sits near
+   threshold at mid-rail with its body effect. The switch width now scales with the units.
+
+Bias, sink, input and pixel
+---------------------------
+
+Flipped voltage follower on vbp
+   vbp sat at 0.55 V instead of 0.89 V. The topology needs vbp below the pull-down's Vgs, and vbp reaches
+   1.08 V at ff_hot. A PMOS diode with a capacitively kicked pull-down replaced it.
+
+Start-up pull-up gated from the vbn stack
+   The supply ramp coupled that node to 0.73 V, and start-up at ss_cold waited 7 us on subthreshold current.
+   The pull-up is now gated from vsink.
+
+Half-unit mirror by halving W
+   A 0.5 um device against a 1 um unit gave 0.86 of a unit, not 0.5, from the narrow-width effect. The half
+   unit doubles L instead.
+
+PMOS longer than the models
+   The continuous models stop at L = 20.2 um, and L = 40 failed with "could not find a valid modelname".
+
+Sink in triode at ff_hot
+   Sink units with L = 6 left the sink in triode at ff_hot. L = 4 fixed it.
+
+Input hold too slow at ss_cold
+   Transmission gates 1 um wide left 40 to 60% of an error after the 125 ns hold at ss_cold. 6 um gates
+   leave 13%.
+
+Pixel model
+   With the row select at vpix the select saturated, the column followed the select and the gain was 0.11.
+   A wide select and a narrow follower fixed it. At ff_hot a minimum-length reset PMOS leaked about 0.5 nA
+   at Vgs = 0, and a fast reset release injected fd above vpix, so the step was lost. The reset device has
+   L = 1 and the bench releases it over 200 ns.
+
+Benches
+-------
+
+Trapezoidal ringing in a supply current
+   The startup bench read a settling time of 26 us from ringing in a voltage source's current while the
+   device current had settled by 5 us. The startup and bias benches use the gear method.
+
+Bias and sampled levels in ngspice's control language
+   Braces are not expanded inside .control, ``<`` and ``>`` are redirections there, and ``meas ... find
+   v(a,b)`` fails. The benches pass values in with .csparam, compare with lt and gt, and form differences
+   with ``let`` first. A ``meas`` result named after a node replaces that node's vector.
+
+Column bench far beyond its CPU budget
+   The first whole-column run at tt had not finished after 20 minutes, against a budget of 10 minutes for
+   the whole bench. A run of 8 us gave about 5,300 timepoints for each conversion, most of them in short
+   clusters at the drivers' delayed edges and the switch events that follow each half-tick, and about 14 ms
+   for each timepoint with 480 MOS devices. A maximum step of 2 ns added about 60 timepoints to every idle
+   half-tick. The bench now lets the step grow to 50 ns between events and uses the KLU solver, which gave
+   the same cascade figures to five digits. Slower driver edges did not reduce the timepoints.

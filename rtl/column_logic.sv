@@ -92,7 +92,7 @@ module column_logic (
     stage_release[3]   = in_span(half_tick, 4'd14, 4'd11);
     stage_freeze[3]    = in_span(half_tick, 4'd0, 4'd12);
 
-    strobe     = half_tick != 4'd15;
+    strobe     = in_span(half_tick, 4'd0, 4'd11);
     input_hold = half_tick == 4'd15;
     trim_step  = in_span(half_tick, 4'd1, 4'd14);
   end

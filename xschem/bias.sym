@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wbn=@wbn lbn=@lbn wbp=@wbp lbp=@lbp rseg=@rseg"
-template="name=x1 wbn=0.42 lbn=10 wbp=0.5 lbp=1 rseg=99"
+template="name=x1 wbn=0.42 lbn=10 wbp=2 lbp=1 rseg=99"
 }
 V {}
 S {}

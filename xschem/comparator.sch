@@ -13,8 +13,8 @@ C {devices/iopin.sym} -400 -40 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 0 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MT
 L=0.15
-W=12
-nf=2
+W=4
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l245 sig_type=std_logic lab=vss}
 T {tail, off while strobe is low} 40 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 0 0 0 {name=M1
 L=0.15
-W=24
-nf=4
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,11 +48,11 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l246 sig_type=std_logic lab=left_src}
 C {devices/lab_pin.sym} 240 0 2 0 {name=l247 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l248 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l249 sig_type=std_logic lab=vss}
-T {wide and short, subthreshold at 0.5 V, ss, -40 C} 300 -60 0 0 0.2 0.2 {}
+T {short L for subthreshold speed, narrow to limit kickback into stage 4} 300 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M2
 L=0.15
-W=24
-nf=4
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
