@@ -210,7 +210,7 @@ echo "first_conversion $&t_first" > column_table.txt
 echo "period $&t_period" >> column_table.txt
 echo "supply $&supply" >> column_table.txt
 let threshold = supply / 2
-meas tran done_time when v(cal_done)=$&threshold rise=1
+meas tran done_time when v(cal_done)=$&threshold rise=1 td=$&t_first
 echo "done_time $&done_time" >> column_table.txt
 
 let bit = 0

@@ -9,8 +9,8 @@ Comparator decision time at both ends of the input range
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* drive the strobe, low for 125 ns every 2 us
-vstrobe strobe_src 0 pulse(0 {vdd} 200n 0.5n 0.5n 1874n 2u)
+* drive the strobe, high from half-tick 0 to 11 and low for the reset from 12 to 15
+vstrobe strobe_src 0 pulse(0 {vdd} 200n 0.5n 0.5n 1499n 2u)
 rstrobe strobe_src strobe 2k
 
 * drive the stage 4 outputs, 10 mV apart
@@ -46,12 +46,12 @@ meas tran high_down trig v(strobe) val=$&mid rise=5 targ v(dout) val=$&mid fall=
 let decision_ns_low = 1e9 * max(low_up, low_down)
 let decision_ns_high = 1e9 * max(high_up, high_down)
 
-* count correct decisions at capture
-meas tran d0 find v(dout) at=0.45u
-meas tran d1 find v(dout) at=2.45u
-meas tran d2 find v(dout) at=4.45u
-meas tran d3 find v(dout) at=6.45u
-meas tran d4 find v(dout) at=8.45u
+* count correct decisions where the logic reads them, at half-tick 14
+meas tran d0 find v(dout) at=1.95u
+meas tran d1 find v(dout) at=3.95u
+meas tran d2 find v(dout) at=5.95u
+meas tran d3 find v(dout) at=7.95u
+meas tran d4 find v(dout) at=9.95u
 let correct = (d0 lt mid) + (d1 gt mid) + (d2 lt mid) + (d3 gt mid) + (d4 lt mid)
 
 * average the supply power

@@ -10,7 +10,8 @@ Lodix column gain, trim LSB and stage excursions
 .param h = 125n
 .param period = '16*h'
 .param t0 = 1u
-.param conversions = 13
+.param warmup = 8
+.param conversions = 'warmup + 11'
 .param injection = 0.118
 .param trim_span = 9.4m
 
@@ -39,37 +40,39 @@ xpixel_ref colref fd_ref vpix pixel_reset_b row 0 pixel
 rstep_ref fd_ref 0 10k
 
 * Conversion schedule
-* Conversion 0 is warm-up. Conversions 1 to 6 take 0 and 1 mV at codes 32, 0 and 63. Conversions
-* 7 to 12 take each code pair 15/16, 31/32 and 47/48 at a step between its two trip points, so the
-* cascade stays linear there. Code and step change at mid half-tick 15, while the input hold is closed
-* and the trim step is low.
+* The gate hold levels settle under their switching load over about eight conversions, so the
+* measured conversions follow that many of warm-up at code 32. They take codes 15, 16, 0, 0, 63,
+* 63, 47, 48, 31, 32 and 32. Each of the pairs 15/16, 47/48 and 31/32 takes a step between its two
+* trip points, so the cascade stays linear there, and codes 0, 63 and 32 take 0 and 1 mV. Code and
+* step change at mid half-tick 15, while the input hold is closed and the trim step is low.
 vsize size 0 pwl(0 0
-+ {t0 + 2*period - h/2} 0 {t0 + 2*period - h/2 + 2n} 1m
-+ {t0 + 3*period - h/2} 1m {t0 + 3*period - h/2 + 2n} 0
-+ {t0 + 4*period - h/2} 0 {t0 + 4*period - h/2 + 2n} 1m
-+ {t0 + 5*period - h/2} 1m {t0 + 5*period - h/2 + 2n} 0
-+ {t0 + 6*period - h/2} 0 {t0 + 6*period - h/2 + 2n} 1m
-+ {t0 + 7*period - h/2} 1m {t0 + 7*period - h/2 + 2n} -1.65m
-+ {t0 + 9*period - h/2} -1.65m {t0 + 9*period - h/2 + 2n} -0.05m
-+ {t0 + 11*period - h/2} -0.05m {t0 + 11*period - h/2 + 2n} 1.55m)
++ {t0 + warmup*period - h/2} 0 {t0 + warmup*period - h/2 + 2n} -1.65m
++ {t0 + (warmup + 2)*period - h/2} -1.65m {t0 + (warmup + 2)*period - h/2 + 2n} 0
++ {t0 + (warmup + 3)*period - h/2} 0 {t0 + (warmup + 3)*period - h/2 + 2n} 1m
++ {t0 + (warmup + 4)*period - h/2} 1m {t0 + (warmup + 4)*period - h/2 + 2n} 0
++ {t0 + (warmup + 5)*period - h/2} 0 {t0 + (warmup + 5)*period - h/2 + 2n} 1m
++ {t0 + (warmup + 6)*period - h/2} 1m {t0 + (warmup + 6)*period - h/2 + 2n} 1.55m
++ {t0 + (warmup + 8)*period - h/2} 1.55m {t0 + (warmup + 8)*period - h/2 + 2n} 0
++ {t0 + (warmup + 10)*period - h/2} 0 {t0 + (warmup + 10)*period - h/2 + 2n} 1m)
 vcode5 code5_source 0 pwl(0 {vdd}
-+ {t0 + 3*period - h/2} {vdd} {t0 + 3*period - h/2 + 2n} 0
-+ {t0 + 5*period - h/2} 0 {t0 + 5*period - h/2 + 2n} {vdd}
-+ {t0 + 7*period - h/2} {vdd} {t0 + 7*period - h/2 + 2n} 0
-+ {t0 + 10*period - h/2} 0 {t0 + 10*period - h/2 + 2n} {vdd})
++ {t0 + warmup*period - h/2} {vdd} {t0 + warmup*period - h/2 + 2n} 0
++ {t0 + (warmup + 4)*period - h/2} 0 {t0 + (warmup + 4)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 8)*period - h/2} {vdd} {t0 + (warmup + 8)*period - h/2 + 2n} 0
++ {t0 + (warmup + 9)*period - h/2} 0 {t0 + (warmup + 9)*period - h/2 + 2n} {vdd})
 vcode4 code4_source 0 pwl(0 0
-+ {t0 + 5*period - h/2} 0 {t0 + 5*period - h/2 + 2n} {vdd}
-+ {t0 + 7*period - h/2} {vdd} {t0 + 7*period - h/2 + 2n} 0
-+ {t0 + 8*period - h/2} 0 {t0 + 8*period - h/2 + 2n} {vdd}
-+ {t0 + 10*period - h/2} {vdd} {t0 + 10*period - h/2 + 2n} 0
-+ {t0 + 12*period - h/2} 0 {t0 + 12*period - h/2 + 2n} {vdd})
++ {t0 + (warmup + 1)*period - h/2} 0 {t0 + (warmup + 1)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 2)*period - h/2} {vdd} {t0 + (warmup + 2)*period - h/2 + 2n} 0
++ {t0 + (warmup + 4)*period - h/2} 0 {t0 + (warmup + 4)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 6)*period - h/2} {vdd} {t0 + (warmup + 6)*period - h/2 + 2n} 0
++ {t0 + (warmup + 7)*period - h/2} 0 {t0 + (warmup + 7)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 9)*period - h/2} {vdd} {t0 + (warmup + 9)*period - h/2 + 2n} 0)
 vcode_low code_low_source 0 pwl(0 0
-+ {t0 + 5*period - h/2} 0 {t0 + 5*period - h/2 + 2n} {vdd}
-+ {t0 + 8*period - h/2} {vdd} {t0 + 8*period - h/2 + 2n} 0
-+ {t0 + 9*period - h/2} 0 {t0 + 9*period - h/2 + 2n} {vdd}
-+ {t0 + 10*period - h/2} {vdd} {t0 + 10*period - h/2 + 2n} 0
-+ {t0 + 11*period - h/2} 0 {t0 + 11*period - h/2 + 2n} {vdd}
-+ {t0 + 12*period - h/2} {vdd} {t0 + 12*period - h/2 + 2n} 0)
++ {t0 + warmup*period - h/2} 0 {t0 + warmup*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 1)*period - h/2} {vdd} {t0 + (warmup + 1)*period - h/2 + 2n} 0
++ {t0 + (warmup + 4)*period - h/2} 0 {t0 + (warmup + 4)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 7)*period - h/2} {vdd} {t0 + (warmup + 7)*period - h/2 + 2n} 0
++ {t0 + (warmup + 8)*period - h/2} 0 {t0 + (warmup + 8)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 9)*period - h/2} {vdd} {t0 + (warmup + 9)*period - h/2 + 2n} 0)
 rcode5 code5_source code5 5k
 rcode4 code4_source code4 5k
 rcode3 code_low_source code3 5k
@@ -80,9 +83,11 @@ vhalf half_source 0 0
 rhalf half_source half 5k
 
 * Photon step
-* The step falls at half-tick 1 and returns at half-tick 15, scaled from the column to fd_step by the
-* pixel's nominal injection. The bench measures the real column step in every conversion.
-vshape shape 0 pulse(0 1 {t0 + h} 2n 2n {14*h - 2n} {period})
+* The step falls at half-tick 1, scaled from the column to fd_step by the pixel's nominal injection,
+* and the bench measures the real column step in every conversion. It returns at half-tick 8, after
+* stage 1 is frozen, because the column settles too slowly to return at half-tick 15 unseen by the
+* next conversion.
+vshape shape 0 pulse(0 1 {t0 + h} 2n 2n {7*h - 2n} {period})
 bstep step_drive 0 v = -v(shape) * v(size) / {injection}
 rstep step_drive fd_step 10k
 
@@ -101,10 +106,11 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 .csparam t_period = {period}
 .csparam t_half = {h}
 .csparam t_stop = {t0 + conversions*period + 40n}
+.csparam warmup = {warmup}
 
 .control
 set num_threads=1
-save v(col) v(colref) v(vpre) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.strobe)
+save v(col) v(colref) v(vpre) v(size) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.strobe)
 + v(xcolumn.xstrip.xcascade.s1p) v(xcolumn.xstrip.xcascade.s1n)
 + v(xcolumn.xstrip.xcascade.s2p) v(xcolumn.xstrip.xcascade.s2n)
 + v(xcolumn.xstrip.xcascade.s3p) v(xcolumn.xstrip.xcascade.s3n)
@@ -113,14 +119,16 @@ save v(col) v(colref) v(vpre) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.strobe)
 + v(xcolumn.xstrip.xcascade.xstage2.gnp) v(xcolumn.xstrip.xcascade.xstage2.snp)
 + v(xcolumn.xstrip.xcascade.xstage3.gnp) v(xcolumn.xstrip.xcascade.xstage3.snp)
 + v(xcolumn.xstrip.xcascade.xstage4.gnp) v(xcolumn.xstrip.xcascade.xstage4.snp)
-echo "gain: running 13 conversions"
+* use KLU, about 30% faster on this deck
+option klu
+echo "gain: running $&warmup warm-up and 11 measured conversions"
 tran 2n $&t_stop
 
 * resample on the 2 ns grid, so each sample is read by index
 echo "gain: measuring"
-let grid = 2n
 let column_wave = v(colref) - v(col)
-let input_wave = v(xcolumn.inp) - v(xcolumn.inn)
+let size_wave = v(size)
+let input_wave = v(xcolumn.inn) - v(xcolumn.inp)
 let d1_wave = v(xcolumn.xstrip.xcascade.s1p) - v(xcolumn.xstrip.xcascade.s1n)
 let d2_wave = v(xcolumn.xstrip.xcascade.s2p) - v(xcolumn.xstrip.xcascade.s2n)
 let d3_wave = v(xcolumn.xstrip.xcascade.s3p) - v(xcolumn.xstrip.xcascade.s3n)
@@ -141,24 +149,28 @@ let n1_wave = v(xcolumn.xstrip.xcascade.xstage1.snp)
 let n2_wave = v(xcolumn.xstrip.xcascade.xstage2.snp)
 let n3_wave = v(xcolumn.xstrip.xcascade.xstage3.snp)
 let n4_wave = v(xcolumn.xstrip.xcascade.xstage4.snp)
+let outp_wave = v(xcolumn.xstrip.outp)
+let outn_wave = v(xcolumn.xstrip.outn)
 let strobe_wave = v(xcolumn.strobe)
-linearize column_wave input_wave d1_wave d2_wave d3_wave d4_wave e1p_wave e1n_wave e2p_wave e2n_wave
+linearize column_wave size_wave input_wave d1_wave d2_wave d3_wave d4_wave e1p_wave e1n_wave e2p_wave e2n_wave
 + e3p_wave e3n_wave e4p_wave e4n_wave g1_wave g2_wave g3_wave g4_wave n1_wave n2_wave n3_wave n4_wave
-+ strobe_wave
++ outp_wave outn_wave strobe_wave
+let grid = 2n
 
-* find the strobe of conversion 1, from the start of its 10% rise
+* find the first measured strobe, from the start of its 10% rise
 let threshold = supply / 10
-let strobe_from = t_first + t_period - 10n
+let strobe_from = t_first + (warmup + 1) * t_period - 10n
 meas tran strobe_time when strobe_wave=$&threshold rise=1 from=$&strobe_from
-let strobe_delay = strobe_time - t_first - t_period
+let strobe_delay = strobe_time - t_first - (warmup + 1) * t_period
 let strobe_delay_ns = strobe_delay * 1e9
 echo "strobe_delay_ns = $&strobe_delay_ns"
 
 * sample every conversion
 * Each stage is read just before the next stage's short (or the strobe) for its output, and just
 * before its own freeze for its transfer device.
-let count = 13
+let count = warmup + 11
 let column_step = vector(count) * 0
+let nominal = vector(count) * 0
 let input_step = vector(count) * 0
 let d1 = vector(count) * 0
 let d2 = vector(count) * 0
@@ -173,13 +185,14 @@ let n2 = vector(count) * 0
 let n3 = vector(count) * 0
 let n4 = vector(count) * 0
 let excursion = vector(4) * 0
-let conversion = 1
+let conversion = warmup
 while conversion lt count
   let start = t_first + conversion * t_period
   let before = floor((start + 100n) / grid + 0.5)
   let after = floor((start + 7 * t_half - 10n) / grid + 0.5)
   let column_step[conversion] = column_wave[after] - column_wave[before]
   let input_step[conversion] = input_wave[after] - input_wave[before]
+  let nominal[conversion] = size_wave[after]
 
   let at1 = floor((start + 8 * t_half - 4n) / grid + 0.5)
   let at2 = floor((start + 11 * t_half - 4n) / grid + 0.5)
@@ -219,10 +232,11 @@ while conversion lt count
   let excursion[1] = (excursion[1] + worst2 + abs(excursion[1] - worst2)) / 2
   let excursion[2] = (excursion[2] + worst3 + abs(excursion[2] - worst3)) / 2
   let excursion[3] = (excursion[3] + worst4 + abs(excursion[3] - worst4)) / 2
+  let strobe_sample = at4
   let conversion = conversion + 1
 end
 echo "gain: conversion, column step (uV), comparator input (mV)"
-let conversion = 1
+let conversion = warmup
 while conversion lt count
   let step_uv = column_step[conversion] * 1e6
   let d4_mv = d4[conversion] * 1e3
@@ -230,15 +244,17 @@ while conversion lt count
   let conversion = conversion + 1
 end
 
-* gain at code 32 from conversions 1 (0 mV) and 2 (1 mV)
-let step_change = column_step[2] - column_step[1]
+* gain at code 32 from the last two conversions (0 and 1 mV)
+let zero = warmup + 9
+let one = warmup + 10
+let step_change = column_step[one] - column_step[zero]
 let column_step_uv = step_change * 1e6
-let gain_vv = (d4[2] - d4[1]) / step_change
-let input_division = (input_step[2] - input_step[1]) / step_change
-let stage1_gain = (d1[2] - d1[1]) / (input_step[2] - input_step[1])
-let stage2_gain = (d2[2] - d2[1]) / (d1[2] - d1[1])
-let stage3_gain = (d3[2] - d3[1]) / (d2[2] - d2[1])
-let stage4_gain = (d4[2] - d4[1]) / (d3[2] - d3[1])
+let gain_vv = (d4[one] - d4[zero]) / step_change
+let input_division = (input_step[one] - input_step[zero]) / step_change
+let stage1_gain = (d1[one] - d1[zero]) / (input_step[one] - input_step[zero])
+let stage2_gain = (d2[one] - d2[zero]) / (d1[one] - d1[zero])
+let stage3_gain = (d3[one] - d3[zero]) / (d2[one] - d2[zero])
+let stage4_gain = (d4[one] - d4[zero]) / (d3[one] - d3[zero])
 echo "column_step_uv = $&column_step_uv"
 echo "gain_vv = $&gain_vv"
 echo "input_division = $&input_division"
@@ -248,16 +264,16 @@ echo "stage3_gain = $&stage3_gain"
 echo "stage4_gain = $&stage4_gain"
 
 * transfer fraction of the side-p NMOS, its source change over its gate change
-let stage1_transfer = (n1[2] - n1[1]) / (g1[2] - g1[1])
-let stage2_transfer = (n2[2] - n2[1]) / (g2[2] - g2[1])
-let stage3_transfer = (n3[2] - n3[1]) / (g3[2] - g3[1])
-let stage4_transfer = (n4[2] - n4[1]) / (g4[2] - g4[1])
+let stage1_transfer = (n1[one] - n1[zero]) / (g1[one] - g1[zero])
+let stage2_transfer = (n2[one] - n2[zero]) / (g2[one] - g2[zero])
+let stage3_transfer = (n3[one] - n3[zero]) / (g3[one] - g3[zero])
+let stage4_transfer = (n4[one] - n4[zero]) / (g4[one] - g4[zero])
 echo "stage1_transfer = $&stage1_transfer"
 echo "stage2_transfer = $&stage2_transfer"
 echo "stage3_transfer = $&stage3_transfer"
 echo "stage4_transfer = $&stage4_transfer"
 
-* excursion from vpre, worst side over every conversion from release to freeze
+* excursion from vpre, worst side over every measured conversion from release to freeze
 let stage1_excursion_mv = excursion[0] * 1e3
 let stage2_excursion_mv = excursion[1] * 1e3
 let stage3_excursion_mv = excursion[2] * 1e3
@@ -267,12 +283,26 @@ echo "stage2_excursion_mv = $&stage2_excursion_mv"
 echo "stage3_excursion_mv = $&stage3_excursion_mv"
 echo "stage4_excursion_mv = $&stage4_excursion_mv"
 
+* comparator input common mode at the last strobe
+let comparator_cm_v = (outp_wave[strobe_sample] + outn_wave[strobe_sample]) / 2
+echo "comparator_cm_v = $&comparator_cm_v"
+
+* photon part of each column step
+* The trim step also moves the column by a few tens of uV at unbalanced codes. That belongs to the
+* trim, so trip points are taken against the photon step alone, scaled from code 32.
+let per_nominal = step_change / (nominal[one] - nominal[zero])
+let photon = nominal * per_nominal
+
 * trim LSB through the pixel path
 * Codes 0 and 63 overdrive stage 4, so their trip points are read on stage 1's frozen difference,
 * which the later stages only pass on. Both step sizes are averaged.
-let stage1_per_volt = (d1[2] - d1[1]) / step_change
-let trip0 = (column_step[3] + column_step[4] - (d1[3] + d1[4]) / stage1_per_volt) / 2
-let trip63 = (column_step[5] + column_step[6] - (d1[5] + d1[6]) / stage1_per_volt) / 2
+let stage1_per_volt = (d1[one] - d1[zero]) / step_change
+let low0 = warmup + 2
+let low1 = warmup + 3
+let high0 = warmup + 4
+let high1 = warmup + 5
+let trip0 = (photon[low0] + photon[low1] - (d1[low0] + d1[low1]) / stage1_per_volt) / 2
+let trip63 = (photon[high0] + photon[high1] - (d1[high0] + d1[high1]) / stage1_per_volt) / 2
 let trim_lsb_uv = (trip63 - trip0) / 63 * 1e6
 let trim_range_low_uv = trip0 * 1e6
 let trim_range_high_uv = trip63 * 1e6
@@ -281,13 +311,13 @@ echo "trim_range_low_uv = $&trim_range_low_uv"
 echo "trim_range_high_uv = $&trim_range_high_uv"
 
 * trip change at the major code transitions
-* This is a linear estimate: each trip point is the column step less the comparator input divided
+* This is a linear estimate: each trip point is the photon step less the comparator input divided
 * by gain_vv, with the step placed between the pair's trip points.
-let trip = column_step - d4 / gain_vv
-let trip_32_uv = (trip[1] + trip[2]) / 2 * 1e6
-let code_step_15_16_uv = (trip[8] - trip[7]) * 1e6
-let code_step_31_32_uv = (trip[10] - trip[9]) * 1e6
-let code_step_47_48_uv = (trip[12] - trip[11]) * 1e6
+let trip = photon - d4 / gain_vv
+let trip_32_uv = trip[zero] * 1e6
+let code_step_15_16_uv = (trip[warmup + 1] - trip[warmup]) * 1e6
+let code_step_31_32_uv = (trip[zero] - trip[warmup + 8]) * 1e6
+let code_step_47_48_uv = (trip[warmup + 7] - trip[warmup + 6]) * 1e6
 let code_step_max_uv = code_step_15_16_uv
 let code_step_max_uv = (code_step_max_uv + code_step_31_32_uv + abs(code_step_max_uv - code_step_31_32_uv)) / 2
 let code_step_max_uv = (code_step_max_uv + code_step_47_48_uv + abs(code_step_max_uv - code_step_47_48_uv)) / 2

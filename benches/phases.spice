@@ -44,7 +44,7 @@ vpre4 pre4_source vss pulse(0 {level} {first + 13*half_tick} {edge} {edge} {1*ha
 rpre4 pre4_source pre4 {source}
 vrel4 rel4_source vss pulse(0 {level} {first + 14*half_tick} {edge} {edge} {14*half_tick - edge} {16*half_tick})
 rrel4 rel4_source rel4 {source}
-vstrobe_in strobe_in_source vss pulse(0 {level} {first + 0*half_tick} {edge} {edge} {15*half_tick - edge} {16*half_tick})
+vstrobe_in strobe_in_source vss pulse(0 {level} {first + 0*half_tick} {edge} {edge} {12*half_tick - edge} {16*half_tick})
 rstrobe_in strobe_in_source strobe_in {source}
 vinhold_in inhold_in_source vss pulse(0 {level} {first + 15*half_tick} {edge} {edge} {1*half_tick - edge} {16*half_tick})
 rinhold_in inhold_in_source inhold_in {source}

@@ -80,9 +80,10 @@ row says so and the item stands in ``signoff/pending``.
      - At ss, -40 C and 1.62 V the comparator's input common mode could fall to 0.51 V, where a
        StrongARM needs about 70 ns, more than the 62.5 ns before the decision was held.
      - moderate
-     - Stage 4 is frozen and the comparator strobed at half-tick 0. The logic reads the decision at
-       half-tick 14 of the same conversion. The comparator input common mode stays at Vtn + 0.25 V
-       or more.
+     - Stage 4 is frozen and the comparator strobed at half-tick 0. The comparator is reset at
+       half-tick 12, while stage 4's outputs are held at vpre, and the logic reads the decision at
+       half-tick 14, so the comparator has more than 1 us to decide. Its input common mode rests at
+       vpre, which is below Vtn + 0.25 V at ss_cold.
      - comparator bench at ss_cold, both edges of the input range
    * - 9
      - With four simultaneously amplifying stages, an NMOS to PMOS tail mismatch above 1.8% pushed

@@ -113,3 +113,23 @@ Column bench far beyond its CPU budget
    for each timepoint with 480 MOS devices. A maximum step of 2 ns added about 60 timepoints to every idle
    half-tick. The bench now lets the step grow to 50 ns between events and uses the KLU solver, which gave
    the same cascade figures to five digits. Slower driver edges did not reduce the timepoints.
+
+Column
+------
+
+Comparator reset kicked stage 4
+   In the first whole-column runs the comparator was reset at half-tick 15, while stage 4 was amplifying.
+   Its internal nodes rising to vdd pulled stage 4's floating outputs up by about 0.8 V through the input
+   pair, whose 24 um gates loaded stage 4 far beyond the 10 fF its design assumed. The strobe now falls at
+   half-tick 12, while stage 4's outputs are held at vpre, and the input pair is 8 um wide. The decision is
+   read at half-tick 14, so the comparator still has more than 1 us to decide.
+
+vbp crept up with every conversion
+   The PMOS gate holds push about 0.3 uA into vbp, and its pull-down carried only about 0.26 uA, so vbp rose
+   by 20 to 40 mV a conversion and the stages' common mode drifted. The pull-down now carries about 1 uA.
+
+Static logic inputs lost after a reset of the simulator
+   After ``reset`` in ngspice's control language, d_cosim did not see logic inputs that were held high from
+   the start, so a bench in bypass at code 32 ran at code 0 and read a trim error of about 3.5 mV as an
+   offset. Calibration is not affected, because its inputs start low or change during the run. A bench that
+   holds a logic input high must not reset the simulator.

@@ -74,12 +74,15 @@ def figures(table):
     # Decisions of the checked conversions: 1.0 mV reads 1, 0 mV reads 0
     first, last = table["checked"]
     correct = 0
+    decisions = {0.0: "", 1000.0: ""}
     for index in range(first, last + 1):
         nominal, dout, _ = table["conversions"][index]
-        if nominal not in (0.0, 1000.0):
+        if nominal not in decisions:
             raise TableError(f"checked conversion {index} has a nominal step of {nominal} uV")
         correct += (dout > threshold) == (nominal == 1000.0)
+        decisions[nominal] += "1" if dout > threshold else "0"
     result["correct_decisions"] = correct
+    result["decisions"] = decisions
 
     # Trip point from the staircase, in measured column volts
     first, last = table["staircase"]
@@ -107,6 +110,7 @@ def main(argv=None):
         print(f"column_figures: {error}", file=sys.stderr)
         return 1
 
+    print(f"column_figures: decisions at 0 mV {result['decisions'][0.0]}, at 1.0 mV {result['decisions'][1000.0]}")
     for name in ("correct_decisions", "cal_conversions", "final_code", "trip_uv", "staircase_reversals"):
         if name in result:
             print(f"{name} = {result[name]:g}")

@@ -36,6 +36,8 @@ def test_known_table():
 def test_wrong_decisions_are_counted_both_ways():
     result = column_figures.figures(column_figures.read_table(make_table(wrong=(51, 52, 60))))
     assert result["correct_decisions"] == 29
+    assert result["decisions"][1000.0] == "0" + "1" * 15
+    assert result["decisions"][0.0] == "1" + "0" * 3 + "1" + "0" * 11
 
 
 def test_trip_follows_the_measured_step_not_the_nominal():
