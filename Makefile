@@ -7,7 +7,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/column_logic.sv
 
-.PHONY: all netlists cosim synth column test clean
+.PHONY: all netlists cosim synth column test reltol startup-calibration clean
 
 all: netlists cosim synth
 
@@ -51,6 +51,17 @@ build/synth/column_logic.spice: build/synth/column_logic.json scripts/logic_to_s
 # Whole column at the typical corner
 column: all
 	signoff sim signoff/lodix.toml column --corner tt
+
+# Trip point at code 32 with reltol ten times tighter than the sign-off setting
+reltol: all
+	@mkdir -p build/reltol
+	sed 's/reltol=1e-5/reltol=1e-6/' signoff/lodix.toml > build/reltol/lodix_tight.toml
+	signoff sim signoff/lodix.toml offset --corner tt --samples 0 --out build/reltol/normal
+	signoff sim build/reltol/lodix_tight.toml offset --corner tt --samples 0 --out build/reltol/tight
+
+# Calibration from a supply ramp, with reset released 20 us after the supply is final
+startup-calibration: all
+	signoff sim signoff/lodix.toml startup_calibration --corner tt --out build/startup_calibration
 
 # Project tests
 test:

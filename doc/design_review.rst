@@ -27,7 +27,8 @@ row says so and the item stands in ``signoff/pending``.
      - Sequential cascade. Each stage is frozen at the end of its window, the next stage is
        precharged against the frozen outputs, and shorting those outputs hands over a clean
        differential step. The transfer fraction is about 0.83 for stage 1 and 0.67 for stages 2 to 4.
-     - gain bench, real pixel step, prints each stage's gain and the cascade gain
+     - gain bench, real pixel step, prints each stage's gain and the cascade gain: 232.9, 184.8 and
+       229.5 V/V at tt, ss_cold and ff_hot
    * - 2
      - The trim added (code - 32) x 100 uV to the trip while the search kept a bit on decision 1.
        With no offset the search ran to code 63, the trip landed at -3.1 mV, and half of the checked
@@ -54,21 +55,24 @@ row says so and the item stands in ``signoff/pending``.
      - Gate and input holds open before the Ct resets, so precharge stores them whole. Stage 1's Ct
        grows to about 5 pF per device. Each sampled kT/C is referred to the column by a step
        injected at its own opening instant.
-     - noise bench, listing each term
+     - noise bench, listing each term: 239.5 uV rms at tt, led by the stage 1 gate holds, which the
+       bench shows are not stored after all; open in ``signoff/pending``
    * - 5
      - A sky130_fd_sc_hd flip-flop costs about 0.37 uW at 8 MHz even when idle. The 20 to 25 flip-flops
        of sequencer and search took the column over 12 uW.
      - serious
      - A 4 MHz clock used on both edges, a sequencer of eight flip-flops and a search clocked once a
        conversion through the kit's clock gate.
-     - power bench, with the synthesized logic as the kit's cells in SPICE
+     - power bench, with the synthesized logic as the kit's cells in SPICE: 11.65 uW at tt, of which
+       the logic takes 1.98 uW
    * - 6
      - The trim plates switch in about 1 ns while a 1 uA column settles with a time constant of 68 to
        109 ns, so the column-referred LSB grows to 135 to 155 uV and the trip can land at 345 uV.
      - moderate
      - A 4 uA column sink (its current is outside the power row), a time constant near 25 ns, the trim
        step delayed to match, and a half-LSB unit that centres the trip after calibration.
-     - gain bench, trim LSB through the pixel path
+     - gain bench, trim LSB through the pixel path: 108.7, 117.8 and 98.3 uV at tt, ss_cold and ff_hot
+       against the project's own row of 90 to 110 uV; open at ss_cold
    * - 7
      - Kind models runs no DRC, LVS or extraction, so rows marked as extracted could pass on
        schematics.
@@ -84,7 +88,7 @@ row says so and the item stands in ``signoff/pending``.
        half-tick 12, while stage 4's outputs are held at vpre, and the logic reads the decision at
        half-tick 14, so the comparator has more than 1 us to decide. Its input common mode rests at
        vpre, which is below Vtn + 0.25 V at ss_cold.
-     - comparator bench at ss_cold, both edges of the input range
+     - comparator bench at ss_cold, both edges of the input range: 290 ns and 0.55 ns
    * - 9
      - With four simultaneously amplifying stages, an NMOS to PMOS tail mismatch above 1.8% pushed
        stage 4 beyond +-0.3 V.
@@ -113,7 +117,8 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - The gain bench measures the trip change between codes 15 and 16, 31 and 32, and 47 and 48 near
        balance, each required to be at most 130 uV. The coupling itself is a layout matter.
-     - gain bench on the schematic now; on the extracted strip once it is drawn
+     - the project's own row code_step on the gain bench: 63.3, 75.9 and 69.6 uV at tt, ss_cold and
+       ff_hot, on the schematic; on the extracted strip once it is drawn
    * - 13
      - The search can start before the bias has settled. With reset released 1 us after the supply
        is good, the stages do not amplify, the MSB is dropped, and a 0 mV step reads 1 until the

@@ -133,3 +133,43 @@ Static logic inputs lost after a reset of the simulator
    the start, so a bench in bypass at code 32 ran at code 0 and read a trim error of about 3.5 mV as an
    offset. Calibration is not affected, because its inputs start low or change during the run. A bench that
    holds a logic input high must not reset the simulator.
+
+Offset under mismatch
+   On the first two mismatch samples at tt the trip point at code 32 lay at about +3.7 and +6.9 mV, beyond
+   the specification's +-1.9 mV and partly beyond the trim range. The nominal column trips at about 1 uV.
+   A run on an earlier design showed a 23 to 26 mV differential transient on the inputs 6 to 12 ns after
+   half-tick 0, when stage 1's gate holds close just after the input hold opens, which left 0.4 to 12 mV on
+   the inputs. Holding the inputs until the gates have settled is the fix to try first. It is not built yet.
+
+Stage 1 gate holds not stored by the precharge
+   The noise bench injects a test charge on each sampled node at its own opening instant. A charge on a
+   stage 1 gate moves the comparator input 1.0 to 1.3 times as much as the same step at the inputs, so the
+   gate holds, although they open before the Ct resets, are not stored. Their kT/C gives 196 uV of the
+   240 uV estimate at tt against 120 uV. It is not fixed yet.
+
+Column settling slower than planned
+   The column settles with a time constant of about 80 ns rather than 25 ns. A step returned at half-tick
+   15 leaves 5 to 10% of itself at the next conversion, and the trim step, delayed by 25 ns, no longer
+   matches the column. The column bench measures each step on the column itself, so its trip point is
+   referred correctly, but the memory between conversions remains.
+
+Bench limits and ngspice plots
+   The first gain run was stopped at signoff's default limit of 15 minutes with no figures, so the long
+   benches carry their own limit. ``linearize`` makes a new current plot and left every scalar made
+   before it undefined. The offset bench first spent about 5 minutes of CPU on each of its 90 mismatch
+   runs, and now uses two conversions.
+
+Clock energy read as zero
+   Integrating v times i at an ideal pulse source returns on the falling edge what the rising edge
+   delivered. The power bench counts the charge that the clock delivers while it is high, times vdd, and
+   reports it apart from the column's power.
+
+Column bench stopped at ss_cold
+   In the first whole run of CI the column bench took 99 minutes at tt and at ff_hot and was stopped by
+   its 100-minute limit at ss_cold, so the rows it feeds had no value there. Its limit is now 112 minutes,
+   which still keeps CI within its two hours. The bench is far beyond the plan's 10 minutes, and a faster
+   column simulation is open in ``signoff/pending``.
+
+Goals on bench figures
+   Bounds on the gain bench's code step and trim LSB were first written as goals, but a goal can only read
+   the figures that rows use. They are now rows of the project's own configuration.
