@@ -3,17 +3,10 @@
 # Writes xschem/cta.sch and xschem/cta.sym as text. The schematic is generated: edit this file and run it.
 from pathlib import Path
 
+from schematic_text import MOS_EXTRA
+
 root = Path(__file__).resolve().parents[2]
 
-MOS_EXTRA = (
-    "nf=1 mult=1\n"
-    "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"\n"
-    "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"\n"
-    "as=\"'int((nf+2)/2) * W/nf * 0.29'\"\n"
-    "ps=\"'2*int((nf+2)/2) * (W/nf + 0.29)'\"\n"
-    "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"\n"
-    "sa=0 sb=0 sd=0\n"
-)
 
 lines = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
          "T {CTA stage} -400 -400 0 0 0.6 0.6 {}",
