@@ -50,7 +50,8 @@ build/synth/column_logic.spice: build/synth/column_logic.json scripts/logic_to_s
 
 # Whole column at the typical corner
 column: all
-	signoff sim signoff/lodix.toml column --corner tt
+	signoff sim signoff/lodix.toml column --corner tt --out build/column
+	grep -h "decisions at" build/column/spec/column/tt/post.log
 
 # Trip point at code 32 with reltol ten times tighter than the sign-off setting
 reltol: all
