@@ -166,7 +166,7 @@ Clock energy read as zero
 
 Column bench stopped at ss_cold
    In the first whole run of CI the column bench took 99 minutes at tt and at ff_hot and was stopped by
-   its 100-minute limit at ss_cold, so the rows it feeds had no value there. Its limit is now 112 minutes,
+   its 100-minute limit at ss_cold, so the rows it feeds had no value there. Its limit is now 116 minutes,
    which still keeps CI within its two hours. The bench is far beyond the plan's 10 minutes, and a faster
    column simulation is open in ``signoff/pending``.
 

@@ -42,7 +42,7 @@ another run. No layout is drawn yet, so no figure is extracted.
 | model_trip, logic, flow rows | | not built | | | open |
 
 At ss_cold the column bench was stopped by its 100-minute limit in that run. At tt and ff_hot it took
-99 minutes, so the limit is now 112 minutes. The power figure counts the energy that vdd, the logic's
+99 minutes, so the limit is now 116 minutes. The power figure counts the energy that vdd, the logic's
 supply, vpre and the trim levels deliver. vpre absorbs 0.32 uW net. A bound that credits nothing for
 that absorbed charge gave 11.96 uW in a separate run of the power bench at tt.
 
