@@ -91,7 +91,6 @@ save v(col) v(colref) v(dout) v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
 * conversions keep a mismatch sample near 2 minutes of CPU, because signoff runs 30 samples at
 * every corner.
 let conversions = 2
-let spacing = 80e-6
 let least = 100e-6
 let gain_guess = 200
 let steps = vector(conversions)
@@ -146,28 +145,13 @@ while k lt conversions
     break
   end
 
-  * Choose the next step
-  if k eq 1
-    let target = directions[0] * abs(inputs[0]) / gain_guess
-    if abs(target) lt least
-      let target = directions[0] * least
-    end
-  end
-  if k eq 2
-    let slope = (inputs[1] - inputs[0]) / (steps[1] - steps[0])
-    if slope le 0
-      let slope = gain_guess
-    end
-    let target = steps[1] - inputs[1] / slope
-  end
-  if k eq 3
-    let target = steps[2] + directions[2] * spacing
+  * Choose the second step from the first conversion
+  let target = directions[0] * abs(inputs[0]) / gain_guess
+  if abs(target) lt least
+    let target = directions[0] * least
   end
   if abs(target) gt 5e-3
     let target = 5e-3 * target / abs(target)
-  end
-  if k eq 2
-    let factor = (steps[1] - steps[0]) / levels[1]
   end
   let levels[k] = target / factor
   let level = levels[k]
