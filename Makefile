@@ -7,6 +7,8 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/column_logic.sv
 
+.DELETE_ON_ERROR:
+
 .PHONY: all netlists cosim synth column test reltol startup-calibration clean
 
 all: netlists cosim synth
@@ -53,12 +55,22 @@ column: all
 	signoff sim signoff/lodix.toml column --corner tt --out build/column
 	grep -h "decisions at" build/column/spec/column/tt/post.log
 
-# Trip point at code 32 with reltol ten times tighter than the sign-off setting
+# Trip point at code 32 and cascade gain with reltol ten times tighter than the sign-off setting
+RELTOL_RUNS := $(foreach corner,tt ss_cold,$(foreach bench,offset gain,$(foreach tol,normal tight,build/reltol/$(bench)_$(corner)_$(tol).log)))
+
 reltol: all
 	@mkdir -p build/reltol
-	sed 's/reltol=1e-5/reltol=1e-6/' signoff/lodix.toml > build/reltol/lodix_tight.toml
-	signoff sim signoff/lodix.toml offset --corner tt --samples 0 --out build/reltol/normal
-	signoff sim build/reltol/lodix_tight.toml offset --corner tt --samples 0 --out build/reltol/tight
+	rm -f $(RELTOL_RUNS)
+	sed 's/reltol=1e-4/reltol=1e-5/' signoff/lodix.toml > build/reltol/lodix_tight.toml
+	grep -q 'reltol=1e-5' build/reltol/lodix_tight.toml
+	$(MAKE) -j4 $(RELTOL_RUNS)
+	grep -H -o -E '(offset_uv|gain_vv)=[-0-9.e+]+' $(RELTOL_RUNS)
+
+build/reltol/%.log:
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | sed 's/^[a-z]*_//; s/_[a-z]*$$//'); \
+	config=signoff/lodix.toml; case $* in *_tight) config=build/reltol/lodix_tight.toml ;; esac; \
+	echo "reltol run $* with $$config" > $@; \
+	signoff sim $$config $$bench --corner $$corner --samples 0 --out build/reltol/$* >> $@ 2>&1
 
 # Calibration from a supply ramp, with reset released 20 us after the supply is final
 startup-calibration: all

@@ -1,4 +1,4 @@
-Lodix column: calibration, trip staircase and checked conversions
+Lodix column: calibration, trip point and checked conversions
 
 .include $ROOT/benches/pixel.spice
 .include $ROOT/spice/cascade.spice
@@ -14,7 +14,6 @@ Lodix column: calibration, trip staircase and checked conversions
 .param t_release = 3.01u
 .param first_conversion = 3.75u
 .param cal_step = 500u
-.param injection = 1
 .param test_step = 2m
 .param trim_span = 9.4m
 
@@ -44,33 +43,35 @@ rstep_ref fd_ref 0 10k
 
 * Photon step
 * The conversion shape falls at half-tick 1 and returns at half-tick 15. Its size is the 500 uV
-* calibration step while cal_busy is high and the schedule below otherwise, scaled by the
-* injection factor that the first run measures.
+* calibration step while cal_busy is high and the schedule below otherwise. vinjection scales the
+* column fall to fd_step, and the control script sets it from the injection that it measures first.
+vinjection injection 0 dc 1
 vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {14*half_tick - 2n} {period})
 vschedule schedule 0 pwl(0 {test_step}
 + {t_release - 0.5u} {test_step} {t_release - 0.5u + 1n} 0
-+ {first_conversion + 29*period} 0
-+ {first_conversion + 29*period + 1n} 250u {first_conversion + 30*period} 250u
-+ {first_conversion + 30*period + 1n} 275u {first_conversion + 31*period} 275u
-+ {first_conversion + 31*period + 1n} 300u {first_conversion + 32*period} 300u
-+ {first_conversion + 32*period + 1n} 325u {first_conversion + 33*period} 325u
-+ {first_conversion + 33*period + 1n} 350u {first_conversion + 34*period} 350u
-+ {first_conversion + 34*period + 1n} 375u {first_conversion + 35*period} 375u
-+ {first_conversion + 35*period + 1n} 400u {first_conversion + 36*period} 400u
-+ {first_conversion + 36*period + 1n} 425u {first_conversion + 37*period} 425u
-+ {first_conversion + 37*period + 1n} 450u {first_conversion + 38*period} 450u
-+ {first_conversion + 38*period + 1n} 475u {first_conversion + 39*period} 475u
-+ {first_conversion + 39*period + 1n} 500u {first_conversion + 40*period} 500u
-+ {first_conversion + 40*period + 1n} 525u {first_conversion + 41*period} 525u
-+ {first_conversion + 41*period + 1n} 550u {first_conversion + 42*period} 550u
-+ {first_conversion + 42*period + 1n} 575u {first_conversion + 43*period} 575u
-+ {first_conversion + 43*period + 1n} 600u {first_conversion + 44*period} 600u
-+ {first_conversion + 44*period + 1n} 625u {first_conversion + 45*period} 625u
-+ {first_conversion + 45*period + 1n} 650u {first_conversion + 46*period} 650u
-+ {first_conversion + 46*period + 1n} 675u {first_conversion + 47*period} 675u
-+ {first_conversion + 47*period + 1n} 700u {first_conversion + 48*period} 700u
-+ {first_conversion + 48*period + 1n} 725u {first_conversion + 49*period} 725u
-+ {first_conversion + 49*period + 1n} 750u {first_conversion + 50*period} 750u
++ {first_conversion + 28*period} 0
++ {first_conversion + 28*period + 1n} 400u {first_conversion + 29*period} 400u
++ {first_conversion + 29*period + 1n} 500u {first_conversion + 30*period} 500u
++ {first_conversion + 30*period + 1n} 600u {first_conversion + 31*period} 600u
++ {first_conversion + 31*period + 1n} 1m {first_conversion + 32*period} 1m
++ {first_conversion + 32*period + 1n} 0 {first_conversion + 33*period} 0
++ {first_conversion + 33*period + 1n} 1m {first_conversion + 34*period} 1m
++ {first_conversion + 34*period + 1n} 0 {first_conversion + 35*period} 0
++ {first_conversion + 35*period + 1n} 1m {first_conversion + 36*period} 1m
++ {first_conversion + 36*period + 1n} 0 {first_conversion + 37*period} 0
++ {first_conversion + 37*period + 1n} 1m {first_conversion + 38*period} 1m
++ {first_conversion + 38*period + 1n} 0 {first_conversion + 39*period} 0
++ {first_conversion + 39*period + 1n} 1m {first_conversion + 40*period} 1m
++ {first_conversion + 40*period + 1n} 0 {first_conversion + 41*period} 0
++ {first_conversion + 41*period + 1n} 1m {first_conversion + 42*period} 1m
++ {first_conversion + 42*period + 1n} 0 {first_conversion + 43*period} 0
++ {first_conversion + 43*period + 1n} 1m {first_conversion + 44*period} 1m
++ {first_conversion + 44*period + 1n} 0 {first_conversion + 45*period} 0
++ {first_conversion + 45*period + 1n} 1m {first_conversion + 46*period} 1m
++ {first_conversion + 46*period + 1n} 0 {first_conversion + 47*period} 0
++ {first_conversion + 47*period + 1n} 1m {first_conversion + 48*period} 1m
++ {first_conversion + 48*period + 1n} 0 {first_conversion + 49*period} 0
++ {first_conversion + 49*period + 1n} 1m {first_conversion + 50*period} 1m
 + {first_conversion + 50*period + 1n} 0 {first_conversion + 51*period} 0
 + {first_conversion + 51*period + 1n} 1m {first_conversion + 52*period} 1m
 + {first_conversion + 52*period + 1n} 0 {first_conversion + 53*period} 0
@@ -84,28 +85,9 @@ vschedule schedule 0 pwl(0 {test_step}
 + {first_conversion + 60*period + 1n} 0 {first_conversion + 61*period} 0
 + {first_conversion + 61*period + 1n} 1m {first_conversion + 62*period} 1m
 + {first_conversion + 62*period + 1n} 0 {first_conversion + 63*period} 0
-+ {first_conversion + 63*period + 1n} 1m {first_conversion + 64*period} 1m
-+ {first_conversion + 64*period + 1n} 0 {first_conversion + 65*period} 0
-+ {first_conversion + 65*period + 1n} 1m {first_conversion + 66*period} 1m
-+ {first_conversion + 66*period + 1n} 0 {first_conversion + 67*period} 0
-+ {first_conversion + 67*period + 1n} 1m {first_conversion + 68*period} 1m
-+ {first_conversion + 68*period + 1n} 0 {first_conversion + 69*period} 0
-+ {first_conversion + 69*period + 1n} 1m {first_conversion + 70*period} 1m
-+ {first_conversion + 70*period + 1n} 0 {first_conversion + 71*period} 0
-+ {first_conversion + 71*period + 1n} 1m {first_conversion + 72*period} 1m
-+ {first_conversion + 72*period + 1n} 0 {first_conversion + 73*period} 0
-+ {first_conversion + 73*period + 1n} 1m {first_conversion + 74*period} 1m
-+ {first_conversion + 74*period + 1n} 0 {first_conversion + 75*period} 0
-+ {first_conversion + 75*period + 1n} 1m {first_conversion + 76*period} 1m
-+ {first_conversion + 76*period + 1n} 0 {first_conversion + 77*period} 0
-+ {first_conversion + 77*period + 1n} 1m {first_conversion + 78*period} 1m
-+ {first_conversion + 78*period + 1n} 0 {first_conversion + 79*period} 0
-+ {first_conversion + 79*period + 1n} 1m {first_conversion + 80*period} 1m
-+ {first_conversion + 80*period + 1n} 0 {first_conversion + 81*period} 0
-+ {first_conversion + 81*period + 1n} 1m {first_conversion + 82*period} 1m
-+ {first_conversion + 82*period + 1n} 0)
++ {first_conversion + 63*period + 1n} 0)
 vreset_test reset_test 0 pwl(0 0 {t_release - 1.5u} 0 {t_release - 1.5u + 2n} 1 {t_release - 0.5u} 1 {t_release - 0.5u + 2n} 0)
-bstep step_drive 0 v = -injection * (v(reset_test) * v(schedule) + v(shape) * (v(cal_busy) > {vdd/2} ? cal_step : v(schedule)))
+bstep step_drive 0 v = -v(injection) * (v(reset_test) * v(schedule) + v(shape) * (v(cal_busy) > {vdd/2} ? cal_step : v(schedule)))
 rstep step_drive fd_step 10k
 
 * Clock and reset
@@ -180,14 +162,17 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 .control
 set num_threads=1
 save v(col) v(colref) v(dout) v(cal_busy) v(cal_done) v(schedule) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
++ v(xcolumn.strobe) v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
 
 * Measure the pixel's injection factor while the logic is held in reset
-tran 50n $&t_release
+let t_measured = t_release - 0.6e-6
+stop when time = $&t_measured
+let t_stop = t_first + 63 * t_period + 14.5 * t_half
+tran 50n $&t_stop
 let t_before = t_release - 1.6e-6
-let t_after = t_release - 0.6e-6
 let column_step = v(colref) - v(col)
 meas tran column_before find column_step at=$&t_before
-meas tran column_after find column_step at=$&t_after
+meas tran column_after find column_step at=$&t_measured
 let factor = (column_after - column_before) / test_size
 echo "injection_factor = $&factor"
 if factor lt 0.02
@@ -195,49 +180,62 @@ if factor lt 0.02
   quit 1
 end
 
-* Run the column with the step scaled to the column
+* Scale the step to the column and run on
+* The run is resumed, not reset, because d_cosim loses logic inputs held high across a reset.
 let inverse = 1 / factor
-alterparam injection = $&inverse
-reset
-let t_stop = t_first + 84 * t_period
-tran 50n $&t_stop
+alter vinjection dc = $&inverse
+resume
+let timepoints = length(time)
+let conversions = 63
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversions"
+rusage space
 
 * Sample the run into a table for scripts/column_figures.py
-* Each conversion's decision is read one conversion later at half-tick 14, as the logic does.
-* The step is taken on the column itself, from before it to the end of stage 1's window.
+* Each decision is read one conversion later at half-tick 14, as the logic does, and the comparator
+* input is taken as the strobe starts to rise.
 let column_step = v(colref) - v(col)
+let comparator_input = v(xcolumn.xstrip.outp) - v(xcolumn.xstrip.outn)
 echo "first_conversion $&t_first" > column_table.txt
 echo "period $&t_period" >> column_table.txt
 echo "supply $&supply" >> column_table.txt
 let threshold = supply / 2
+let strobe_start = supply / 10
 meas tran done_time when v(cal_done)=$&threshold rise=1 td=$&t_first
 echo "done_time $&done_time" >> column_table.txt
 
 let bit = 0
-let t_code = t_first + 82 * t_period
+let t_code = t_first + 62 * t_period
 foreach name trim0 trim1 trim2 trim3 trim4 trim5
   meas tran level find v($name) at=$&t_code
   echo "trim $&bit $&level" >> column_table.txt
   let bit = bit + 1
 end
-echo "staircase 29 49" >> column_table.txt
-echo "checked 51 82" >> column_table.txt
+echo "trip 28 30" >> column_table.txt
+echo "checked 31 62" >> column_table.txt
 
 let conversion = 0
-while conversion lt 83
+while conversion lt 63
   let t_step = t_first + conversion * t_period + 7 * t_half
   let t_read = t_first + (conversion + 1) * t_period + 14 * t_half
   let t_before = t_first + conversion * t_period + 100e-9
   let t_after = t_step - 10e-9
+  let t_next = t_first + (conversion + 1) * t_period - 20e-9
   meas tran nominal find v(schedule) at=$&t_step
   meas tran busy find v(cal_busy) at=$&t_step
   meas tran decision find v(dout) at=$&t_read
   meas tran level_before find column_step at=$&t_before
   meas tran level_after find column_step at=$&t_after
+  meas tran t_strobe when v(xcolumn.strobe)=$&strobe_start rise=1 td=$&t_next
+  meas tran input find comparator_input at=$&t_strobe
+  if t_strobe lt t_next
+    echo "column: no strobe after conversion $&conversion"
+    quit 1
+  end
   let calibrating = busy gt threshold
-  let nominal_uv = calibrating * 500 + (1 - calibrating) * nominal * 1e6
+  let nominal_uv = nominal * 1e6
   let size = level_after - level_before
-  echo "conversion $&conversion $&nominal_uv $&decision $&size" >> column_table.txt
+  echo "conversion $&conversion $&calibrating $&nominal_uv $&decision $&size $&input" >> column_table.txt
   let conversion = conversion + 1
 end
 .endc

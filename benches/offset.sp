@@ -110,6 +110,10 @@ while k lt conversions
 end
 let t_stop = t_first + conversions * t_period + 3 * t_half
 tran 50n $&t_stop
+let timepoints = length(time)
+echo "timepoints = $&timepoints"
+echo "conversions = 2"
+rusage space
 
 let k = 0
 while k lt conversions
@@ -218,21 +222,36 @@ let largest_input = abs(inputs[0])
 if abs(inputs[1]) gt largest_input
   let largest_input = abs(inputs[1])
 end
+
+* Refuse a linear estimate whose own gain is far from the cascade's
+* A gain outside half to twice the design's 200 V/V means that a stage left its linear range in one
+* of the two conversions, so the zero between them cannot be trusted.
+let gain_plausible = 1
+if frozen_gain_vv lt 100
+  let gain_plausible = 0
+end
+if frozen_gain_vv gt 400
+  let gain_plausible = 0
+end
 if largest_input lt 0.25
-  let offset_uv = 1e6 * linear_zero
-  let offset_method = 2
-  if decisions[0] ne decisions[1]
-    if linear_zero lt below - 20e-6
-      echo "offset: the linear trip point lies more than 20 uV below a step that reads 0"
-      let offset_method = 3
+  if gain_plausible eq 1
+    let offset_uv = 1e6 * linear_zero
+    let offset_method = 2
+    if decisions[0] ne decisions[1]
+      if linear_zero lt below - 20e-6
+        echo "offset: the linear trip point lies more than 20 uV below a step that reads 0"
+        let offset_method = 3
+      end
+      if linear_zero gt above + 20e-6
+        echo "offset: the linear trip point lies more than 20 uV above a step that reads 1"
+        let offset_method = 3
+      end
     end
-    if linear_zero gt above + 20e-6
-      echo "offset: the linear trip point lies more than 20 uV above a step that reads 1"
-      let offset_method = 3
-    end
+    echo "offset_method = $&offset_method"
+    echo "offset_uv = $&offset_uv"
+  else
+    echo "offset: the two conversions give a gain of $&frozen_gain_vv V/V, outside 100 to 400, so no offset is given"
   end
-  echo "offset_method = $&offset_method"
-  echo "offset_uv = $&offset_uv"
 else
   if offset_band_uv lt -20
     echo "offset: a step reads 1 more than 40 uV below a step that reads 0"

@@ -1,19 +1,18 @@
 #!/usr/bin/env python3
 """Column bench figures
 
-Reads the table that benches/column.sp writes in its run folder and prints the column's figures:
-correct_decisions, cal_conversions, trip_uv and final_code.
-
-Table lines:
+Reads column_table.txt, which benches/column.sp writes in its run folder:
   first_conversion SECONDS      start of the first conversion after reset release
   period SECONDS                conversion period
   supply VOLTS                  vdd, for the logic thresholds
   done_time SECONDS             cal_done rising
   trim BIT VOLTS                final trim code bits, one line each for 0..5
-  staircase FIRST LAST          conversions of the trip staircase
+  trip FIRST LAST               conversions whose comparator inputs give the trip point
   checked FIRST LAST            conversions checked for 0 mV and 1.0 mV
-  conversion INDEX NOMINAL_UV DOUT_VOLTS STEP_VOLTS
-      nominal step, dout one conversion later, and the step measured on the column
+  conversion INDEX BUSY NOMINAL_UV DOUT_VOLTS STEP_VOLTS INPUT_VOLTS
+      cal_busy (1 while the 500 uV calibration step replaces the schedule), the schedule's step,
+      dout one conversion later, the step measured on the column and the comparator's
+      differential input as the strobe starts
 """
 
 import math
@@ -21,6 +20,13 @@ import os
 import sys
 
 SCALARS = ("first_conversion", "period", "supply", "done_time")
+SPANS = ("trip", "checked")
+
+# A decision may disagree with the interpolated trip only this close to it
+DECISION_RESOLUTION = 20e-6
+
+# Beyond this comparator input the last stages leave their linear range
+LINEAR_INPUT = 0.25
 
 
 class TableError(Exception):
@@ -39,21 +45,24 @@ def read_table(text):
                 table[key] = float(words[1])
             elif key == "trim" and len(words) == 3:
                 table["trim"][int(words[1])] = float(words[2])
-            elif key in ("staircase", "checked") and len(words) == 3:
+            elif key in SPANS and len(words) == 3:
                 table[key] = (int(words[1]), int(words[2]))
-            elif key == "conversion" and len(words) == 5:
-                table["conversions"][int(words[1])] = (float(words[2]), float(words[3]), float(words[4]))
+            elif key == "conversion" and len(words) == 7:
+                busy = float(words[2])
+                if busy not in (0.0, 1.0):
+                    raise TableError(f"line {number} has a busy flag of {words[2]}")
+                table["conversions"][int(words[1])] = (busy == 1.0,) + tuple(float(word) for word in words[3:])
             else:
                 raise TableError(f"line {number} is not understood: {line!r}")
         except ValueError:
             raise TableError(f"line {number} has a value that is not a number: {line!r}")
 
-    for key in SCALARS + ("staircase", "checked"):
+    for key in SCALARS + SPANS:
         if key not in table:
             raise TableError(f"the table has no {key} line")
     if sorted(table["trim"]) != list(range(6)):
         raise TableError("the table lacks some of the six trim bits")
-    for key in ("staircase", "checked"):
+    for key in SPANS:
         first, last = table[key]
         missing = [index for index in range(first, last + 1) if index not in table["conversions"]]
         if missing:
@@ -61,9 +70,25 @@ def read_table(text):
     return table
 
 
+def interpolate_trip(points):
+    """Least-squares zero of comparator input against column step, with its slope."""
+    count = len(points)
+    if count < 2:
+        raise TableError("the trip needs at least two conversions")
+    mean_step = sum(step for step, _ in points) / count
+    mean_input = sum(value for _, value in points) / count
+    spread = sum((step - mean_step) ** 2 for step, _ in points)
+    if spread == 0:
+        raise TableError("the trip conversions all have the same step")
+    slope = sum((step - mean_step) * (value - mean_input) for step, value in points) / spread
+    if slope == 0:
+        raise TableError("the comparator input does not move with the step")
+    return mean_step - mean_input / slope, slope
+
+
 def figures(table):
     threshold = table["supply"] / 2
-    result = {}
+    result = {"notes": []}
 
     # Calibration length, counted in started conversions
     result["cal_conversions"] = math.ceil((table["done_time"] - table["first_conversion"]) / table["period"] - 1e-9)
@@ -76,24 +101,42 @@ def figures(table):
     correct = 0
     decisions = {0.0: "", 1000.0: ""}
     for index in range(first, last + 1):
-        nominal, dout, _ = table["conversions"][index]
+        busy, nominal, dout, _, _ = table["conversions"][index]
         if nominal not in decisions:
             raise TableError(f"checked conversion {index} has a nominal step of {nominal} uV")
+        if busy:
+            decisions[nominal] += "c"
+            continue
         correct += (dout > threshold) == (nominal == 1000.0)
         decisions[nominal] += "1" if dout > threshold else "0"
     result["correct_decisions"] = correct
     result["decisions"] = decisions
 
-    # Trip point from the staircase, in measured column volts
-    first, last = table["staircase"]
-    zeros = []
-    ones = []
+    # Trip point from the comparator inputs, checked against the decisions
+    first, last = table["trip"]
+    points = []
+    reads = []
     for index in range(first, last + 1):
-        _, dout, step = table["conversions"][index]
-        (ones if dout > threshold else zeros).append(step)
-    if zeros and ones:
-        result["trip_uv"] = (max(zeros) + min(ones)) / 2 * 1e6
-        result["staircase_reversals"] = sum(1 for zero in zeros for one in ones if zero >= one)
+        busy, _, dout, step, value = table["conversions"][index]
+        if busy:
+            result["notes"].append(f"trip conversion {index} still carries the calibration step")
+            return result
+        points.append((step, value))
+        reads.append((step, dout > threshold))
+    largest = max(abs(value) for _, value in points)
+    if largest > LINEAR_INPUT:
+        result["notes"].append(f"a comparator input of {largest * 1e3:.0f} mV is beyond the linear range")
+        return result
+    trip, slope = interpolate_trip(points)
+    result["trip_gain_vv"] = slope
+    contradictions = [step for step, one in reads
+                      if one != (step > trip) and abs(step - trip) > DECISION_RESOLUTION]
+    result["trip_contradictions"] = len(contradictions)
+    if contradictions:
+        steps = ", ".join(f"{step * 1e6:.1f}" for step in contradictions)
+        result["notes"].append(f"the decisions at {steps} uV contradict the interpolated trip of {trip * 1e6:.1f} uV")
+        return result
+    result["trip_uv"] = trip * 1e6
     return result
 
 
@@ -110,12 +153,15 @@ def main(argv=None):
         print(f"column_figures: {error}", file=sys.stderr)
         return 1
 
+    if "c" in result["decisions"][0.0] + result["decisions"][1000.0]:
+        print("column_figures: checked conversions marked c were still calibrating and count as wrong")
     print(f"column_figures: decisions at 0 mV {result['decisions'][0.0]}, at 1.0 mV {result['decisions'][1000.0]}")
-    for name in ("correct_decisions", "cal_conversions", "final_code", "trip_uv", "staircase_reversals"):
+    for note in result["notes"]:
+        print(f"column_figures: {note}, so no trip point is given")
+    for name in ("correct_decisions", "cal_conversions", "final_code", "trip_uv", "trip_gain_vv",
+                 "trip_contradictions"):
         if name in result:
             print(f"{name} = {result[name]:g}")
-    if "trip_uv" not in result:
-        print("column_figures: the staircase never changed its decision, so it does not bound the trip point")
     return 0
 
 
