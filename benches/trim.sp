@@ -11,20 +11,27 @@ vlo vtrim_lo 0 {vpre-4.7m}
 vhi vtrim_hi 0 {vpre+4.7m}
 
 * step through the codes
-* The conversions use codes 0, 31, 32, 33 and 63, then 32 with the half unit.
-vcode5 code5_src 0 pwl(0 {0} 2020n {0} 2021n {0} 4020n {0} 4021n {vdd} 6020n {vdd} 6021n {vdd} 8020n {vdd} 8021n {vdd} 10020n {vdd} 10021n {vdd})
+* The conversions use codes 0, 31, 32, 33 and 63, then 32 with the half unit, then 1, 2, 4, 8 and 16.
+vcode5 code5_src 0 pwl(0 {0} 2020n {0} 2021n {0} 4020n {0} 4021n {vdd} 6020n {vdd} 6021n {vdd} 8020n {vdd} 8021n {vdd} 10020n {vdd} 10021n {vdd}
++ 12020n {vdd} 12021n {0} 14020n {0} 14021n {0} 16020n {0} 16021n {0} 18020n {0} 18021n {0} 20020n {0} 20021n {0})
 rcode5 code5_src code5 5k
-vcode4 code4_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0})
+vcode4 code4_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0}
++ 12020n {0} 12021n {0} 14020n {0} 14021n {0} 16020n {0} 16021n {0} 18020n {0} 18021n {0} 20020n {0} 20021n {vdd})
 rcode4 code4_src code4 5k
-vcode3 code3_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0})
+vcode3 code3_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0}
++ 12020n {0} 12021n {0} 14020n {0} 14021n {0} 16020n {0} 16021n {0} 18020n {0} 18021n {vdd} 20020n {vdd} 20021n {0})
 rcode3 code3_src code3 5k
-vcode2 code2_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0})
+vcode2 code2_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0}
++ 12020n {0} 12021n {0} 14020n {0} 14021n {0} 16020n {0} 16021n {vdd} 18020n {vdd} 18021n {0} 20020n {0} 20021n {0})
 rcode2 code2_src code2 5k
-vcode1 code1_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0})
+vcode1 code1_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {vdd} 10020n {vdd} 10021n {0}
++ 12020n {0} 12021n {0} 14020n {0} 14021n {vdd} 16020n {vdd} 16021n {0} 18020n {0} 18021n {0} 20020n {0} 20021n {0})
 rcode1 code1_src code1 5k
-vcode0 code0_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {vdd} 8020n {vdd} 8021n {vdd} 10020n {vdd} 10021n {0})
+vcode0 code0_src 0 pwl(0 {0} 2020n {0} 2021n {vdd} 4020n {vdd} 4021n {0} 6020n {0} 6021n {vdd} 8020n {vdd} 8021n {vdd} 10020n {vdd} 10021n {0}
++ 12020n {0} 12021n {vdd} 14020n {vdd} 14021n {0} 16020n {0} 16021n {0} 18020n {0} 18021n {0} 20020n {0} 20021n {0})
 rcode0 code0_src code0 5k
-vhalf half_src 0 pwl(0 {0} 2020n {0} 2021n {0} 4020n {0} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {0} 10020n {0} 10021n {vdd})
+vhalf half_src 0 pwl(0 {0} 2020n {0} 2021n {0} 4020n {0} 4021n {0} 6020n {0} 6021n {0} 8020n {0} 8021n {0} 10020n {0} 10021n {vdd}
++ 12020n {vdd} 12021n {0} 14020n {0} 14021n {0} 16020n {0} 16021n {0} 18020n {0} 18021n {0} 20020n {0} 20021n {0})
 rhalf half_src half 5k
 
 * drive the trim step
@@ -51,100 +58,79 @@ cstagen inn 0 0.4p
 
 xtrim inp inn vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step vdd vss trim
 
-.tran 5n 12u
-.save v(inp) v(inn) v(xtrim.bank_p) v(xtrim.bank_n) v(vtrim_lo) v(vtrim_hi)
+.tran 5n 22u
+.save v(inp) v(inn) v(xtrim.bank_p) v(xtrim.bank_n) v(xtrim.bit5_p) v(vtrim_lo) v(vtrim_hi)
 
 .control
 set num_threads=1
 run
 
-* measure conversion 0
-meas tran c0_pa find v(inp) at=240n
-meas tran c0_na find v(inn) at=240n
-meas tran c0_pb find v(inp) at=900n
-meas tran c0_nb find v(inn) at=900n
-meas tran c0_pc find v(inp) at=990n
-meas tran c0_nc find v(inn) at=990n
-meas tran c0_pd find v(inp) at=1800n
-meas tran c0_nd find v(inn) at=1800n
-let c0_trim = (c0_pb - c0_nb) - (c0_pa - c0_na)
-let c0_cm = ((c0_pb + c0_nb) - (c0_pa + c0_na)) / 2
-let c0_col = (c0_pd - c0_nd) - (c0_pc - c0_nc)
+* report the cost of the run
+let timepoints = length(time)
+let conversions = floor(time[timepoints - 1] / 2u + 0.5)
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversions"
+rusage space
 
-* measure conversion 1
-meas tran c31_pa find v(inp) at=2240n
-meas tran c31_na find v(inn) at=2240n
-meas tran c31_pb find v(inp) at=2900n
-meas tran c31_nb find v(inn) at=2900n
-meas tran c31_pc find v(inp) at=2990n
-meas tran c31_nc find v(inn) at=2990n
-meas tran c31_pd find v(inp) at=3800n
-meas tran c31_nd find v(inn) at=3800n
-let c31_trim = (c31_pb - c31_nb) - (c31_pa - c31_na)
-let c31_cm = ((c31_pb + c31_nb) - (c31_pa + c31_na)) / 2
-let c31_col = (c31_pd - c31_nd) - (c31_pc - c31_nc)
+* sample both inputs in each conversion
+* Every level starts at a sentinel, because a failed meas keeps the old value.
+compose instants values 240n 900n 990n 1800n
+let failed = 0
+let k = 0
+foreach conv c0 c31 c32 c33 c63 c32h c1 c2 c4 c8 c16
+  let j = 0
+  foreach point a b c d
+    let t = k * 2u + instants[j]
+    let {$conv}_p{$point} = 1e99
+    let {$conv}_n{$point} = 1e99
+    meas tran {$conv}_p{$point} find v(inp) at=$&t
+    meas tran {$conv}_n{$point} find v(inn) at=$&t
+    let level_p = {$conv}_p{$point}
+    let level_n = {$conv}_n{$point}
+    if level_p eq 1e99 or level_n eq 1e99
+      echo "trim: input level $point of conversion $conv failed"
+      let failed = failed + 1
+    end
+    let j = j + 1
+  end
+  let {$conv}_trim = ({$conv}_pb - {$conv}_nb) - ({$conv}_pa - {$conv}_na)
+  let {$conv}_cm = (({$conv}_pb + {$conv}_nb) - ({$conv}_pa + {$conv}_na)) / 2
+  let {$conv}_col = ({$conv}_pd - {$conv}_nd) - ({$conv}_pc - {$conv}_nc)
+  let k = k + 1
+end
 
-* measure conversion 2
-meas tran c32_pa find v(inp) at=4240n
-meas tran c32_na find v(inn) at=4240n
-meas tran c32_pb find v(inp) at=4900n
-meas tran c32_nb find v(inn) at=4900n
-meas tran c32_pc find v(inp) at=4990n
-meas tran c32_nc find v(inn) at=4990n
-meas tran c32_pd find v(inp) at=5800n
-meas tran c32_nd find v(inn) at=5800n
-let c32_trim = (c32_pb - c32_nb) - (c32_pa - c32_na)
-let c32_cm = ((c32_pb + c32_nb) - (c32_pa + c32_na)) / 2
-let c32_col = (c32_pd - c32_nd) - (c32_pc - c32_nc)
-
-* measure conversion 3
-meas tran c33_pa find v(inp) at=6240n
-meas tran c33_na find v(inn) at=6240n
-meas tran c33_pb find v(inp) at=6900n
-meas tran c33_nb find v(inn) at=6900n
-meas tran c33_pc find v(inp) at=6990n
-meas tran c33_nc find v(inn) at=6990n
-meas tran c33_pd find v(inp) at=7800n
-meas tran c33_nd find v(inn) at=7800n
-let c33_trim = (c33_pb - c33_nb) - (c33_pa - c33_na)
-let c33_cm = ((c33_pb + c33_nb) - (c33_pa + c33_na)) / 2
-let c33_col = (c33_pd - c33_nd) - (c33_pc - c33_nc)
-
-* measure conversion 4
-meas tran c63_pa find v(inp) at=8240n
-meas tran c63_na find v(inn) at=8240n
-meas tran c63_pb find v(inp) at=8900n
-meas tran c63_nb find v(inn) at=8900n
-meas tran c63_pc find v(inp) at=8990n
-meas tran c63_nc find v(inn) at=8990n
-meas tran c63_pd find v(inp) at=9800n
-meas tran c63_nd find v(inn) at=9800n
-let c63_trim = (c63_pb - c63_nb) - (c63_pa - c63_na)
-let c63_cm = ((c63_pb + c63_nb) - (c63_pa + c63_na)) / 2
-let c63_col = (c63_pd - c63_nd) - (c63_pc - c63_nc)
-
-* measure conversion 5
-meas tran c32h_pa find v(inp) at=10240n
-meas tran c32h_na find v(inn) at=10240n
-meas tran c32h_pb find v(inp) at=10900n
-meas tran c32h_nb find v(inn) at=10900n
-meas tran c32h_pc find v(inp) at=10990n
-meas tran c32h_nc find v(inn) at=10990n
-meas tran c32h_pd find v(inp) at=11800n
-meas tran c32h_nd find v(inn) at=11800n
-let c32h_trim = (c32h_pb - c32h_nb) - (c32h_pa - c32h_na)
-let c32h_cm = ((c32h_pb + c32h_nb) - (c32h_pa + c32h_na)) / 2
-let c32h_col = (c32h_pd - c32h_nd) - (c32h_pc - c32h_nc)
-
-* check the bank plate settling
+* sample the bank plate after the step and bit 5's plate at code 32
+foreach level bank_start bank_early bank_end level_low bit5_start bit5_early level_high
+  let $level = 1e99
+end
 meas tran bank_start find v(xtrim.bank_p) at=240n
 meas tran bank_early find v(xtrim.bank_p) at=275n
 meas tran bank_end find v(xtrim.bank_p) at=900n
 meas tran level_low find v(vtrim_lo) at=900n
+meas tran bit5_start find v(xtrim.bit5_p) at=4240n
+meas tran bit5_early find v(xtrim.bit5_p) at=4275n
+meas tran level_high find v(vtrim_hi) at=4900n
+foreach level bank_start bank_early bank_end level_low bit5_start bit5_early level_high
+  let value = $level
+  if value eq 1e99
+    echo "trim: plate level $level failed"
+    let failed = failed + 1
+  end
+end
+
+* stop before any figure if a level is missing
+if failed gt 0
+  echo "trim: $&failed samples failed"
+  quit 1
+end
+
+* check the plate settling
 let bank_settled_25ns = (bank_start - bank_early) / (bank_start - level_low)
 let bank_settled_650ns = (bank_start - bank_end) / (bank_start - level_low)
+let bit5_settled_25ns = (bit5_early - bit5_start) / (level_high - bit5_start)
 echo "bank_settled_25ns = $&bank_settled_25ns"
 echo "bank_settled_650ns = $&bank_settled_650ns"
+echo "bit5_settled_25ns = $&bit5_settled_25ns"
 
 * refer the steps to the column
 let col_step = abs(c32_col)
@@ -167,6 +153,15 @@ echo "trim_half_uv = $&trim_half_uv"
 echo "trim_cm_uv_0 = $&trim_cm_uv_0"
 echo "trim_cm_uv_32 = $&trim_cm_uv_32"
 echo "trim_cm_uv_63 = $&trim_cm_uv_63"
+
+* step each bit alone from code 0
+let index = 0
+foreach conv c1 c2 c4 c8 c16 c32
+  set bit = "$&index"
+  let trim_bit_uv = 1e3 * ({$conv}_trim - c0_trim) / col_step
+  echo "trim_bit{$bit}_uv = $&trim_bit_uv"
+  let index = index + 1
+end
 .endc
 
 .end
