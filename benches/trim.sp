@@ -59,7 +59,7 @@ cstagen inn 0 0.4p
 xtrim inp inn vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step vdd vss trim
 
 .tran 5n 22u
-.save v(inp) v(inn) v(xtrim.bank_p) v(xtrim.bank_n) v(xtrim.bit5_p) v(vtrim_lo) v(vtrim_hi)
+.save v(inp) v(inn) v(xtrim.bank_p) v(xtrim.bank_n) v(xtrim.plate_p[5]) v(vtrim_lo) v(vtrim_hi)
 
 .control
 set num_threads=1
@@ -107,8 +107,8 @@ meas tran bank_start find v(xtrim.bank_p) at=240n
 meas tran bank_early find v(xtrim.bank_p) at=275n
 meas tran bank_end find v(xtrim.bank_p) at=900n
 meas tran level_low find v(vtrim_lo) at=900n
-meas tran bit5_start find v(xtrim.bit5_p) at=4240n
-meas tran bit5_early find v(xtrim.bit5_p) at=4275n
+meas tran bit5_start find v(xtrim.plate_p[5]) at=4240n
+meas tran bit5_early find v(xtrim.plate_p[5]) at=4275n
 meas tran level_high find v(vtrim_hi) at=4900n
 foreach level bank_start bank_early bank_end level_low bit5_start bit5_early level_high
   let value = $level
