@@ -56,7 +56,6 @@ C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 sig_type=std_logic lab=step_b}
 C {devices/lab_pin.sym} 240 0 2 0 {name=l6 sig_type=std_logic lab=step}
 C {devices/lab_pin.sym} 280 30 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {drives the bank switch gates} 340 -20 0 0 0.2 0.2 {}
 T {bit gates, NAND of code and step} 0 250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 350 0 0 {name=MGpa[5:0]
 L=0.25
@@ -316,7 +315,7 @@ C {devices/lab_pin.sym} 800 1050 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {plate switches, bits 3 to 5 and the bank} 0 1300 0 0 0.3 0.3 {}
 T {Width scales with the units moved (0.375 um a unit),
 so the plates settle within 25 ns at ss_cold.} 1060 1340 0 0 0.2 0.2 {}
-T {bit 3} -160 1390 0 0 0.2 0.2 {}
+T {bit 3} -260 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MSph3
 L=0.15
 W=3
@@ -389,7 +388,7 @@ C {devices/lab_pin.sym} 800 1370 0 0 {name=l77 sig_type=std_logic lab=plate_n[3]
 C {devices/lab_pin.sym} 760 1400 2 0 {name=l78 sig_type=std_logic lab=off[3]}
 C {devices/lab_pin.sym} 800 1430 0 0 {name=l79 sig_type=std_logic lab=vtrim_hi}
 C {devices/lab_pin.sym} 800 1400 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {bit 4} -160 1640 0 0 0.2 0.2 {}
+T {bit 4} -260 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1650 0 0 {name=MSph4
 L=0.15
 W=6
@@ -462,7 +461,7 @@ C {devices/lab_pin.sym} 800 1620 0 0 {name=l93 sig_type=std_logic lab=plate_n[4]
 C {devices/lab_pin.sym} 760 1650 2 0 {name=l94 sig_type=std_logic lab=off[4]}
 C {devices/lab_pin.sym} 800 1680 0 0 {name=l95 sig_type=std_logic lab=vtrim_hi}
 C {devices/lab_pin.sym} 800 1650 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {bit 5} -160 1890 0 0 0.2 0.2 {}
+T {bit 5} -260 1890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1900 0 0 {name=MSph5
 L=0.15
 W=12
@@ -535,7 +534,7 @@ C {devices/lab_pin.sym} 800 1870 0 0 {name=l109 sig_type=std_logic lab=plate_n[5
 C {devices/lab_pin.sym} 760 1900 2 0 {name=l110 sig_type=std_logic lab=off[5]}
 C {devices/lab_pin.sym} 800 1930 0 0 {name=l111 sig_type=std_logic lab=vtrim_hi}
 C {devices/lab_pin.sym} 800 1900 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {bank} -160 2140 0 0 0.2 0.2 {}
+T {bank} -260 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2150 0 0 {name=MSbankph
 L=0.15
 W=12
