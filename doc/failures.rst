@@ -177,11 +177,13 @@ Goals on bench figures
 Trim array
 ----------
 
-One capacitor per bit saved no simulation time
+One capacitor per bit saved little simulation time
    The first cut drew each 1.85 um unit as its own MIM instance, 96 on each side, and one instance per bit
    and side with MF = 2^bit was expected to shorten every bench that holds the array. The trim bench kept
    the same 6310, 6298 and 6310 timepoints at tt, ss_cold and ff_hot and the same figures to every printed
-   digit, and its CPU time moved by less than the spread between repeated runs. The sign-off models under
+   digit, and its CPU time moved by less than the spread between repeated runs. The gain bench at tt took
+   337 s of CPU against 366 s for the first cut, in two runs made side by side. The sign-off models under
    ``libs.tech/combined`` describe cap_mim_m3_1 as a single capacitor with no internal nodes. Only the
    ``libs.ref`` model has the series resistors that add two nodes an instance. The array stays at one
-   capacitor per bit and side because its netlist is smaller, and simulation time must be cut elsewhere.
+   capacitor per bit and side because its netlist is smaller, and the column's simulation time must be
+   cut elsewhere.
