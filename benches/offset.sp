@@ -77,28 +77,31 @@ cdout dout 0 5f
 
 .control
 set num_threads=1
-save v(col) v(colref) v(dout) v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
+save v(col) v(colref) v(dout) v(xcolumn.strobe) v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
 
 * Trip search
-* Conversion 0 has no step. Conversion 1 steps by at least 100 uV toward the trip, in the direction
-* of conversion 0's decision, by as much as its comparator input predicts at 200 V/V. The step is
-* set while the simulation is halted 100 ns into conversion 1, after the first decision has settled.
-* A decision still in transit there is replaced by the sign of the comparator input. While neither
-* frozen comparator input is beyond 250 mV, the trip point is their zero between the two measured
-* column steps, a linear estimate that must agree with the decisions within 20 uV (method 2, or 3
-* where it does not). Otherwise it is the midpoint
-* between the two steps when they read differently and lie within 200 uV of each other. Two
-* conversions keep a mismatch sample near 2 minutes of CPU, because signoff runs 30 samples at
-* every corner.
-let conversions = 2
+* Conversion 0 has no step. Each later conversion steps from the one before toward the trip, by as
+* much as the comparator input predicts at the slope of the last two conversions, or at 200 V/V
+* where that slope is not yet known or not plausible, and by at least 100 uV. The step is set while
+* the simulation is halted 100 ns into the conversion, after the decision before it has settled. A
+* decision still in transit there is replaced by the sign of the comparator input. The trip point is
+* the zero between the last two conversions whose frozen comparator inputs are both within 250 mV
+* and whose slope lies within 100 to 400 V/V, and must agree with the decisions within 20 uV (method
+* 2, or 3 where it does not). Failing that, it is the midpoint between the closest steps that read
+* differently when they lie within 200 uV of each other (method 1). Three conversions reach a sample
+* a few millivolts off and keep it near 45 s of CPU at tt, because signoff runs 30 samples at every
+* corner.
+let conversions = 3
 let least = 100e-6
 let gain_guess = 200
+let linear_input = 0.25
 let steps = vector(conversions)
 let inputs = vector(conversions)
 let levels = vector(conversions)
 let directions = vector(conversions)
 let decisions = vector(conversions)
 let threshold = supply / 2
+let strobe_start = supply / 10
 let factor = factor_guess
 
 * Halt 100 ns into every conversion after the first
@@ -110,23 +113,24 @@ while k lt conversions
 end
 let t_stop = t_first + conversions * t_period + 3 * t_half
 tran 50n $&t_stop
-let timepoints = length(time)
-echo "timepoints = $&timepoints"
-echo "conversions = 2"
-rusage space
 
 let k = 0
 while k lt conversions
-  * Measure conversion k on the column, and at the comparator input between freeze and strobe
+  * Measure conversion k on the column, and at the comparator input as the strobe starts
   let t_start = t_first + k * t_period
   let t_before = t_start + 100e-9
   let t_after = t_start + 7 * t_half - 10e-9
-  let t_frozen = t_start + t_period + 4e-9
+  let t_next = t_start + t_period - 20e-9
   let column_step = v(colref) - v(col)
   let comparator_input = v(xcolumn.xstrip.outp) - v(xcolumn.xstrip.outn)
   meas tran column_before find column_step at=$&t_before
   meas tran column_after find column_step at=$&t_after
-  meas tran frozen_input find comparator_input at=$&t_frozen
+  meas tran t_strobe when v(xcolumn.strobe)=$&strobe_start rise=1 td=$&t_next
+  if t_strobe lt t_next
+    echo "offset: no strobe after conversion $&k"
+    quit 1
+  end
+  meas tran frozen_input find comparator_input at=$&t_strobe
   let steps[k] = column_after - column_before
   let inputs[k] = frozen_input
 
@@ -149,19 +153,33 @@ while k lt conversions
     break
   end
 
-  * Choose the second step from the first conversion
-  let target = directions[0] * abs(inputs[0]) / gain_guess
-  if abs(target) lt least
-    let target = directions[0] * least
+  * Choose the next step from the last two conversions
+  let slope = gain_guess
+  if k ge 2
+    let in_range = (abs(inputs[k - 1]) lt linear_input) * (abs(inputs[k - 2]) lt linear_input)
+    let measured = (inputs[k - 1] - inputs[k - 2]) / (steps[k - 1] - steps[k - 2])
+    if in_range * (measured ge 100) * (measured le 400) gt 0
+      let slope = measured
+    end
   end
-  if abs(target) gt 5e-3
-    let target = 5e-3 * target / abs(target)
+  let move = abs(inputs[k - 1]) / slope
+  if move lt least
+    let move = least
   end
-  let levels[k] = target / factor
+  if move gt 5e-3
+    let move = 5e-3
+  end
+  let levels[k] = (steps[k - 1] + directions[k - 1] * move) / factor
   let level = levels[k]
   alter vlevel dc = $&level
   resume
 end
+
+* Count the cost once the last conversion has run
+let timepoints = length(time)
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversions"
+rusage space
 
 * Read each decision at half-tick 2 of the conversion after it
 let k = 0
@@ -205,52 +223,48 @@ while k lt conversions
   let k = k + 1
 end
 
+* Take the last linear pair
+let pair = -1
+let k = conversions - 1
+while k ge 1
+  if pair lt 0
+    let in_range = (abs(inputs[k]) lt linear_input) * (abs(inputs[k - 1]) lt linear_input)
+    if in_range gt 0
+      let pair = k
+    end
+  end
+  let k = k - 1
+end
+
 * Report
 * A negative band means that a step read 1 below a step that read 0, so the decision depends on the
 * conversion before it. An overlap of up to 20 uV each side is taken as part of the resolution,
 * and a wider one prints no trip point.
 let injection_factor = factor
-let frozen_gain_vv = (inputs[1] - inputs[0]) / (steps[1] - steps[0])
 let decision_reversals = reversals
 let offset_band_uv = 1e6 * (above - below) / 2
 echo "injection_factor = $&injection_factor"
-echo "frozen_gain_vv = $&frozen_gain_vv"
 echo "decision_reversals = $&decision_reversals"
 echo "offset_band_uv = $&offset_band_uv"
-let linear_zero = steps[1] - inputs[1] * (steps[1] - steps[0]) / (inputs[1] - inputs[0])
-let largest_input = abs(inputs[0])
-if abs(inputs[1]) gt largest_input
-  let largest_input = abs(inputs[1])
-end
-
-* Refuse a linear estimate whose own gain is far from the cascade's
-* A gain outside half to twice the design's 200 V/V means that a stage left its linear range in one
-* of the two conversions, so the zero between them cannot be trusted.
-let gain_plausible = 1
-if frozen_gain_vv lt 100
-  let gain_plausible = 0
-end
-if frozen_gain_vv gt 400
-  let gain_plausible = 0
-end
-if largest_input lt 0.25
-  if gain_plausible eq 1
+if pair gt 0
+  let frozen_gain_vv = (inputs[pair] - inputs[pair - 1]) / (steps[pair] - steps[pair - 1])
+  let linear_zero = steps[pair] - inputs[pair] / frozen_gain_vv
+  echo "frozen_gain_vv = $&frozen_gain_vv"
+  if (frozen_gain_vv ge 100) * (frozen_gain_vv le 400) gt 0
     let offset_uv = 1e6 * linear_zero
     let offset_method = 2
-    if decisions[0] ne decisions[1]
-      if linear_zero lt below - 20e-6
-        echo "offset: the linear trip point lies more than 20 uV below a step that reads 0"
-        let offset_method = 3
-      end
-      if linear_zero gt above + 20e-6
-        echo "offset: the linear trip point lies more than 20 uV above a step that reads 1"
-        let offset_method = 3
-      end
+    if linear_zero lt below - 20e-6
+      echo "offset: the linear trip point lies more than 20 uV below a step that reads 0"
+      let offset_method = 3
+    end
+    if linear_zero gt above + 20e-6
+      echo "offset: the linear trip point lies more than 20 uV above a step that reads 1"
+      let offset_method = 3
     end
     echo "offset_method = $&offset_method"
     echo "offset_uv = $&offset_uv"
   else
-    echo "offset: the two conversions give a gain of $&frozen_gain_vv V/V, outside 100 to 400, so no offset is given"
+    echo "offset: the linear pair gives a gain of $&frozen_gain_vv V/V, outside 100 to 400, so no offset is given"
   end
 else
   if offset_band_uv lt -20
@@ -262,8 +276,8 @@ else
       echo "offset_method = $&offset_method"
       echo "offset_uv = $&offset_uv"
     else
-      let beyond_uv = 1e6 * steps[1]
-      echo "offset: the comparator input stays beyond 250 mV up to a step of $&beyond_uv uV"
+      let beyond_uv = 1e6 * steps[conversions - 1]
+      echo "offset: no two conversions lie within 250 mV at the comparator, up to a step of $&beyond_uv uV"
     end
   end
 end
