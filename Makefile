@@ -9,7 +9,7 @@ RTL := rtl/column_logic.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists cosim synth column test reltol startup-calibration clean
+.PHONY: all netlists cosim synth column test reltol crossings startup-calibration clean
 
 all: netlists cosim synth
 
@@ -71,6 +71,32 @@ build/reltol/%.log:
 	config=signoff/lodix.toml; case $* in *_tight) config=build/reltol/lodix_tight.toml ;; esac; \
 	echo "reltol run $* with $$config" > $@; \
 	signoff sim $$config $$bench --corner $$corner --samples 0 --out build/reltol/$* >> $@ 2>&1
+
+# Block benches at the crossings of the supply, temperature and passive ranges
+# The corners go into a copy of the configuration under build/, so that no row of the sign-off runs
+# at them.
+CROSSINGS := ff_low_supply ss_high_supply ss_low_passives ff_high_passives
+CROSSING_BENCHES := bias startup comparator drivers trim cascade offset gain
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)@$(corner).log))
+
+crossings: all
+	@mkdir -p build/crossings
+	rm -f $(CROSSING_RUNS)
+	{ cat signoff/lodix.toml; \
+	  printf '\n[[corner]]\nname = "ff_low_supply"\nprocess = "ff"\nvdd = 1.62\ntemp = 85\nres = "low"\ncap = "low"\nparams = { vpix = 1.62 }\n'; \
+	  printf '\n[[corner]]\nname = "ss_high_supply"\nprocess = "ss"\nvdd = 1.98\ntemp = -40\nres = "high"\ncap = "high"\nparams = { vpix = 1.98 }\n'; \
+	  printf '\n[[corner]]\nname = "ss_low_passives"\nprocess = "ss"\nvdd = 1.62\ntemp = -40\nres = "low"\ncap = "low"\nparams = { vpix = 1.62 }\n'; \
+	  printf '\n[[corner]]\nname = "ff_high_passives"\nprocess = "ff"\nvdd = 1.98\ntemp = 85\nres = "high"\ncap = "high"\nparams = { vpix = 1.98 }\n'; \
+	} > build/crossings/lodix_crossings.toml
+	signoff validate build/crossings/lodix_crossings.toml
+	$(MAKE) -k -j6 $(CROSSING_RUNS); status=$$?; \
+	grep -H -E '^[a-z_]+ [a-z_]+: ' $(CROSSING_RUNS) | cut -c1-400; exit $$status
+
+build/crossings/%.log:
+	bench=$${*%@*}; corner=$${*#*@}; \
+	echo "crossing run of $$bench at $$corner" > $@; \
+	signoff sim build/crossings/lodix_crossings.toml $$bench --corner $$corner --samples 0 \
+	  --out build/crossings/$$bench@$$corner >> $@ 2>&1
 
 # Calibration from a supply ramp, with reset released 20 us after the supply is final
 startup-calibration: all
