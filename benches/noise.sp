@@ -154,16 +154,18 @@ let weight = weight_re^2 + weight_im^2
 let points = length(frequency)
 let df = frequency[1,points - 1] - frequency[0,points - 2]
 let total_psd = onoise_spectrum^2 * weight
+* Array members of a leaf are named with brackets, which the control language reads as an index,
+* so their names are quoted.
 let sink_psd = (onoise.m.xcolumn.xsink.xmc.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink.xms1.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink.xms2.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink.xms3.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink.xms4.msky130_fd_pr__nfet_01v8^2
++ + "onoise.m.xcolumn.xsink.xms[0].msky130_fd_pr__nfet_01v8"^2
++ + "onoise.m.xcolumn.xsink.xms[1].msky130_fd_pr__nfet_01v8"^2
++ + "onoise.m.xcolumn.xsink.xms[2].msky130_fd_pr__nfet_01v8"^2
++ + "onoise.m.xcolumn.xsink.xms[3].msky130_fd_pr__nfet_01v8"^2
 + + onoise.m.xcolumn.xsink_ref.xmc.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink_ref.xms1.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink_ref.xms2.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink_ref.xms3.msky130_fd_pr__nfet_01v8^2
-+ + onoise.m.xcolumn.xsink_ref.xms4.msky130_fd_pr__nfet_01v8^2) * weight
++ + "onoise.m.xcolumn.xsink_ref.xms[0].msky130_fd_pr__nfet_01v8"^2
++ + "onoise.m.xcolumn.xsink_ref.xms[1].msky130_fd_pr__nfet_01v8"^2
++ + "onoise.m.xcolumn.xsink_ref.xms[2].msky130_fd_pr__nfet_01v8"^2
++ + "onoise.m.xcolumn.xsink_ref.xms[3].msky130_fd_pr__nfet_01v8"^2) * weight
 let pixel_psd = (onoise.m.xpixel.xfollower.msky130_fd_pr__nfet_01v8^2
 + + onoise.m.xpixel.xselect.msky130_fd_pr__nfet_01v8^2
 + + onoise.m.xpixel_ref.xfollower.msky130_fd_pr__nfet_01v8^2
