@@ -126,10 +126,11 @@ half-tick starts and open at about 30 ns, and its Ct resets open at about 43 ns.
 | `spice/` | hand-written levels above the leaves: cascade, drivers, strip, column |
 | `rtl/` | column logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the bench models of the pixel and the phases |
-| `scripts/` | netlisting, logic to SPICE, the column bench's figures, and `draw/`, which generates the leaf schematics |
+| `scripts/` | netlisting, logic to SPICE and the column bench's figures |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | the project's own tests |
 | `doc/` | design review table and failure notes |
 
-The leaf schematics are generated as text by the scripts in `scripts/draw/`, and each says so. Edit the
-script and run it rather than the schematic.
+The leaf schematics are the source. Edit them in xschem and run `make netlists`. Repeated units are drawn
+as instance arrays (the column sink's MS[3:0]), and xschem names each member with brackets (XMS[3]).
+The control language reads brackets as an index, so a bench must put such a name in double quotes.
