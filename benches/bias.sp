@@ -47,6 +47,8 @@ sholdstagep stagep vbp hold1 0 gate_switch
 set num_threads=1
 save i(vsupply) i(vcolumn) v(vsink) v(vcasc) v(vbn) v(vbp) v(stagen) v(stagep)
 tran 5n 90u
+rusage space
+let timepoints = length(time)
 
 * read the levels before the first hold
 meas tran supply_avg avg i(vsupply) from=15u to=19.9u
@@ -101,5 +103,7 @@ echo "vbn_held_error_mv = $&vbn_held_error_mv"
 echo "vbp_held_error_mv = $&vbp_held_error_mv"
 echo "vbn_stage1_error_mv = $&vbn_stage1_error_mv"
 echo "vbp_stage1_error_mv = $&vbp_stage1_error_mv"
+echo "timepoints = $&timepoints"
+echo "conversions = 0"
 .endc
 .end

@@ -93,6 +93,7 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2 MF=1
 
 .tran 5n 10.3u
+.csparam conversions = 5
 
 .control
 set num_threads=1
@@ -102,6 +103,12 @@ save inp inn xcascade.s1p xcascade.s1n xcascade.s2p xcascade.s2n xcascade.s3p xc
 + vdd#branch vpre_src#branch
 echo "cascade: five conversions, +1 mV in even and -1 mV in odd ones"
 run
+rusage space
+
+* count the accepted timepoints
+* The count is kept in a variable, because linearize leaves the run's vectors undefined.
+let accepted = length(time)
+set timepoints = $&accepted
 
 * resample on the 5 ns grid, so that each figure is read by index
 echo "cascade: measuring conversions 3 (-1 mV) and 4 (+1 mV)"
@@ -211,6 +218,8 @@ echo "comparator_cm_v = $&comparator_cm_v"
 * power from vdd and vpre over conversion 4
 let cta_power_uw = 1e6*(energy_wave[end44 + 1] - energy_wave[start4])/2u
 echo "cta_power_uw = $&cta_power_uw"
+echo "timepoints = $timepoints"
+echo "conversions = $&conversions"
 .endc
 
 .end

@@ -32,9 +32,14 @@ cout dout 0 5f
 .tran 5n 10.2u
 .save v(strobe) v(dout) v(vdd) i(vdd)
 
+* five strobe periods of one conversion each
+.csparam conversions = 5
+
 .control
 set num_threads=1
 run
+rusage space
+let timepoints = length(time)
 
 * time each decision
 meas tran supply find v(vdd) at=1u
@@ -62,6 +67,8 @@ echo "decision_ns_low = $&decision_ns_low"
 echo "decision_ns_high = $&decision_ns_high"
 echo "correct = $&correct"
 echo "comparator_power_uw = $&comparator_power_uw"
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversions"
 .endc
 
 .end

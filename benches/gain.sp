@@ -107,6 +107,7 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 .csparam t_half = {h}
 .csparam t_stop = {t0 + conversions*period + 40n}
 .csparam warmup = {warmup}
+.csparam conversions = {conversions}
 
 .control
 set num_threads=1
@@ -123,6 +124,12 @@ save v(col) v(colref) v(vpre) v(size) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.st
 option klu
 echo "gain: running $&warmup warm-up and 11 measured conversions"
 tran 2n $&t_stop
+rusage space
+
+* count the accepted timepoints
+* The count is kept in a variable, because linearize leaves the run's vectors undefined.
+let accepted = length(time)
+set timepoints = $&accepted
 
 * resample on the 2 ns grid, so each sample is read by index
 echo "gain: measuring"
@@ -326,6 +333,8 @@ echo "code_step_15_16_uv = $&code_step_15_16_uv"
 echo "code_step_31_32_uv = $&code_step_31_32_uv"
 echo "code_step_47_48_uv = $&code_step_47_48_uv"
 echo "code_step_max_uv = $&code_step_max_uv"
+echo "timepoints = $timepoints"
+echo "conversions = $&conversions"
 .endc
 
 .end

@@ -120,6 +120,8 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 .csparam t_period = {period}
 .csparam t_half = {h}
 .csparam t_stop = {t0 + conversions*period + 40n}
+* the probe run adds a conversion
+.csparam conversions = {conversions + 1}
 .csparam q_input = {q_input}
 .csparam q_gate1 = {q_gate1}
 .csparam q_reset1 = {q_reset1}
@@ -197,6 +199,8 @@ save v(xcolumn.inhold) v(xcolumn.hold1) v(xcolumn.reset1) v(xcolumn.release1) v(
 + v(xcolumn.release2) v(xcolumn.release3) v(xcolumn.release4) v(xcolumn.freeze1) v(kelvin)
 let t_probe = t_first + t_period + 80n
 tran 2n $&t_probe
+let accepted = length(time)
+set probe_points = $&accepted
 let kelvin_k = v(kelvin)[0]
 let half_level = supply / 2
 let start0 = t_first
@@ -253,6 +257,12 @@ save v(col) v(colref) v(vpre) v(xcolumn.strobe) v(xcolumn.inp)
 + v(xcolumn.xstrip.xcascade.xstage1.gnp) v(xcolumn.xstrip.xcascade.xstage1.gpp)
 + v(xcolumn.xstrip.xcascade.xstage1.snp) v(xcolumn.xstrip.xcascade.xstage2.gnp)
 tran 2n $&t_stop
+rusage space
+
+* count the accepted timepoints of both runs
+* The count is kept in a variable, because linearize leaves the run's vectors undefined.
+let accepted = length(time) + $probe_points
+set timepoints = $&accepted
 
 * resample on the 2 ns grid
 echo "noise: measuring"
@@ -406,6 +416,8 @@ let noise_uv = sqrt(total_sq)
 let noise_with_pixel_uv = sqrt(total_sq + noise_pixel_uv^2)
 echo "noise_with_pixel_uv = $&noise_with_pixel_uv"
 echo "noise_uv = $&noise_uv"
+echo "timepoints = $timepoints"
+echo "conversions = $&conversions"
 .endc
 
 .end

@@ -87,6 +87,7 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 .csparam t_first = {first_conversion}
 .csparam t_period = {period}
 .csparam t_half = {half_tick}
+.csparam conversions = 2
 
 .control
 set num_threads=1
@@ -103,6 +104,8 @@ let t_start = t_first + 12.5 * t_half
 let t_stop = t_start + t_period
 tran 2n $&t_stop
 rusage totiter
+rusage space
+let timepoints = length(time)
 
 * Check that the logic runs the phase table from the expected edge
 echo "power: checking the phase table and the bypass code"
@@ -191,6 +194,8 @@ echo "trim_energy_pj = $&trim_energy_pj"
 echo "clock_power_uw = $&clock_power_uw"
 echo "decision = $&decision"
 echo "column_step_uv = $&column_step_uv"
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversions"
 .endc
 
 .end

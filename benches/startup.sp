@@ -32,6 +32,8 @@ cbp vbp vdd 0.5p
 set num_threads=1
 save i(vcolumn) i(vsupply) v(col) v(vsink) v(vcasc) v(vbn) v(vbp) v(xsink.mid)
 tran 5n 40u
+rusage space
+let timepoints = length(time)
 
 * average the last 5 us
 meas tran column_end avg i(vcolumn) from=35u to=40u
@@ -47,7 +49,7 @@ meas tran vbp_end avg v(vbp) from=35u to=40u
 let deviation = abs(i(vcolumn) - column_end) / abs(column_end)
 meas tran last_out when deviation=0.02 cross=last
 let settle_us = (last_out - 1.5u) * 1e6
-if settle_us < 0
+if settle_us lt 0
   let settle_us = 0
 end
 
@@ -63,5 +65,7 @@ echo "vsink_v = $&vsink_end"
 echo "vcasc_v = $&vcasc_end"
 echo "vbn_v = $&vbn_end"
 echo "vbp_v = $&vbp_end"
+echo "timepoints = $&timepoints"
+echo "conversions = 0"
 .endc
 .end

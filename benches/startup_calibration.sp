@@ -156,6 +156,11 @@ while 1
   resume
 end
 
+* Record the run's cost
+let timepoints = length(time)
+rusage space
+let conversions = ceil((t_end - t_first) / t_period - 1e-9)
+
 * Find the end of the search
 * The bridge starts cal_done at the threshold before the logic settles, so the search for its rise
 * begins with the first conversion.
@@ -208,6 +213,8 @@ meas tran cal_before find column_step at=$&t_before
 meas tran cal_after find column_step at=$&t_after
 let cal_step_uv = 1e6 * (cal_after - cal_before)
 echo "cal_step_uv = $&cal_step_uv"
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversions"
 .endc
 
 .end
