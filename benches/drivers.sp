@@ -106,15 +106,39 @@ cinhold inhold 0 30f
 cinhold_b inhold_b 0 30f
 cstep step 0 30f
 
-.tran 5n 4.1u
+* A 50 ns step limit, as in the column bench, so idle half-ticks cost little and each
+* window's timepoints are those of its switching events.
+.tran 50n 4.1u
 .save v(vdd) i(vdd) v(pre1) v(freeze1) v(hold1) v(reset1) v(sh1) v(short1) v(release2)
 + v(strobe_in) v(strobe) v(freeze4) v(step_in) v(step) v(hold1_b) v(reset1_b) v(short1_b)
 
 .control
 set num_threads=1
+echo "drivers: running two conversions"
 run
+rusage space
 meas tran supply find v(vdd) at=1u
 let mid = supply / 2
+
+* count the accepted timepoints
+let timepoints = length(time)
+let conversions = 2
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversions"
+
+* count the timepoints of each half-tick of the second conversion that has events
+foreach k 0 1 6 7 8 9 10 11 12 13 14 15
+  let window_start = 2u + $k * 125n
+  let in_window = (time ge window_start) and (time lt window_start + 125n)
+  let window_points = mean(in_window) * length(in_window)
+  echo "timepoints_halftick_$k = $&window_points"
+end
+
+* mark every measure as missing until it succeeds
+let missing = 1e99
+foreach name freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
+  let $name = missing
+end
 
 * time the stage 1 precharge
 meas tran freeze_fall trig v(pre1) val=$&mid rise=1 td=1.99u targ v(freeze1) val=$&mid fall=1 td=1.99u
@@ -138,6 +162,19 @@ meas tran step_fall trig v(step_in) val=$&mid fall=1 td=3.8u targ v(step) val=$&
 meas tran idle avg i(vdd) from=2.5u to=2.7u
 meas tran charge integ i(vdd) from=2u to=4u
 
+* list the failed measures
+let failures = 0
+foreach name freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
+  if $name ge missing
+    echo "drivers: measure $name failed"
+    let failures = failures + 1
+  end
+end
+if failures gt 0
+  echo "drivers: $&failures measures failed, no figures printed"
+  quit 1
+end
+
 let freeze_fall_ns = 1e9 * freeze_fall
 let hold_rise_ns = 1e9 * hold_rise
 let hold_fall_ns = 1e9 * hold_fall
@@ -154,6 +191,11 @@ let drivers_energy_pj = -1e12 * charge * supply
 let drivers_power_uw = drivers_energy_pj / 2
 let idle_na = -1e9 * idle
 
+* derive the ordering margins
+let hold_after_freeze_ns = hold_rise_ns - freeze_fall_ns
+let hold_closed_ns = hold_fall_ns - hold_rise_ns
+let reset_after_hold_ns = reset_release_ns - hold_fall_ns
+
 echo "freeze_fall_ns = $&freeze_fall_ns"
 echo "hold_rise_ns = $&hold_rise_ns"
 echo "hold_fall_ns = $&hold_fall_ns"
@@ -166,9 +208,32 @@ echo "short_after_release_ns = $&short_after_release_ns"
 echo "short_fall_ns = $&short_fall_ns"
 echo "step_delay_ns = $&step_delay_ns"
 echo "step_fall_ns = $&step_fall_ns"
+echo "hold_after_freeze_ns = $&hold_after_freeze_ns"
+echo "hold_closed_ns = $&hold_closed_ns"
+echo "reset_after_hold_ns = $&reset_after_hold_ns"
 echo "drivers_energy_pj = $&drivers_energy_pj"
 echo "drivers_power_uw = $&drivers_power_uw"
 echo "idle_na = $&idle_na"
+
+* flag an ordering margin below its requirement
+if hold_after_freeze_ns le 0
+  echo "drivers: the hold closes before the freeze is released"
+end
+if hold_rise_ns lt 0.3
+  echo "drivers: the hold closes less than 0.3 ns after pre"
+end
+if hold_closed_ns lt 2 or hold_closed_ns gt 15
+  echo "drivers: the hold is closed for $&hold_closed_ns ns, outside 2 to 15 ns"
+end
+if reset_after_hold_ns lt 1
+  echo "drivers: the reset opens less than 1 ns after the hold"
+end
+if short_after_release_ns lt 1
+  echo "drivers: the short closes less than 1 ns after the next release"
+end
+if strobe_after_freeze_ns lt 1
+  echo "drivers: the strobe rises less than 1 ns after freeze4"
+end
 .endc
 
 .end
