@@ -1,6 +1,6 @@
 # Lodix build
 
-LEAVES := bias column_sink input trim cta comparator stage_driver delay_buffer
+LEAVES := bias column_sink input trim cta comparator stage_driver column_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd

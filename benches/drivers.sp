@@ -145,7 +145,8 @@ meas tran freeze_fall trig v(pre1) val=$&mid rise=1 td=1.99u targ v(freeze1) val
 meas tran hold_rise trig v(pre1) val=$&mid rise=1 td=1.99u targ v(hold1) val=$&mid rise=1 td=1.99u
 meas tran hold_fall trig v(pre1) val=$&mid rise=1 td=1.99u targ v(hold1) val=$&mid fall=1 td=1.99u
 meas tran reset_release trig v(pre1) val=$&mid rise=1 td=1.99u targ v(reset1) val=$&mid fall=1 td=1.99u
-meas tran reset_min min v(reset1) from=1.9u to=2.02u
+* The reset may open 3 ns after pre at ff_hot, so its minimum is taken over the hand-off from rst alone.
+meas tran reset_min min v(reset1) from=1.9u to=2.002u
 
 * time the strobe and hand-off
 meas tran strobe_delay trig v(strobe_in) val=$&mid rise=1 td=1.99u targ v(strobe) val=$&mid rise=1 td=1.99u

@@ -20,13 +20,7 @@ xstage3 frz3 rst3 pre3 rel3 sh3 reset3 reset3_b hold3 hold3_b release3 release3_
 xstage4 frz4 rst4 pre4 rel4 vss reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b
 + vdd vss stage_driver
 
-* delay the strobe past the freeze
-xstrobe strobe_in strobe strobe_b vdd vss delay_buffer res_length=130 cap_side=2.5
-
-* buffer the input hold
-xinhold inhold_in inhold inhold_b vdd vss delay_buffer res_length=1 cap_side=1
-
-* delay the trim step
-* Its 25 ns delay matches the column's settling time constant.
-xstep step_in step step_b vdd vss delay_buffer res_length=440 cap_side=3.5
+* gate the strobe with freeze4, buffer the input hold and delay the trim step
+* The step rises 25 ns late at tt, to match the column's settling, and falls without delay.
+xcolumn freeze4 strobe_in inhold_in step_in strobe inhold inhold_b step vdd vss column_driver
 .ends drivers
