@@ -43,7 +43,7 @@ vrel4 rel4_src 0 pulse(0 {vdd} 1750n 0.5n 0.5n 1749.5n 2u)
 rrel4 rel4_src rel4 2k
 vfrz4 frz4_src 0 pulse(0 {vdd} 0n 0.5n 0.5n 1624.5n 2u)
 rfrz4 frz4_src frz4 2k
-vstrobe_in strobe_in_src 0 pulse(0 {vdd} 0n 0.5n 0.5n 1874.5n 2u)
+vstrobe_in strobe_in_src 0 pulse(0 {vdd} 0n 0.5n 0.5n 1499.5n 2u)
 rstrobe_in strobe_in_src strobe_in 2k
 vinhold_in inhold_in_src 0 pulse(0 {vdd} 1875n 0.5n 0.5n 124.5n 2u)
 rinhold_in inhold_in_src inhold_in 2k
@@ -117,6 +117,13 @@ set num_threads=1
 echo "drivers: running two conversions"
 run
 rusage space
+
+* mark every measure as missing until it succeeds
+let missing = 1e99
+foreach name supply freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
+  let $name = missing
+end
+
 meas tran supply find v(vdd) at=1u
 let mid = supply / 2
 
@@ -132,12 +139,6 @@ foreach k 0 1 6 7 8 9 10 11 12 13 14 15
   let in_window = (time ge window_start) and (time lt window_start + 125n)
   let window_points = mean(in_window) * length(in_window)
   echo "timepoints_halftick_$k = $&window_points"
-end
-
-* mark every measure as missing until it succeeds
-let missing = 1e99
-foreach name freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
-  let $name = missing
 end
 
 * time the stage 1 precharge
@@ -165,7 +166,7 @@ meas tran charge integ i(vdd) from=2u to=4u
 
 * list the failed measures
 let failures = 0
-foreach name freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
+foreach name supply freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
   if $name ge missing
     echo "drivers: measure $name failed"
     let failures = failures + 1

@@ -173,3 +173,33 @@ Column bench stopped at ss_cold
 Goals on bench figures
    Bounds on the gain bench's code step and trim LSB were first written as goals, but a goal can only read
    the figures that rows use. They are now rows of the project's own configuration.
+
+Switch drivers without RC ramps
+-------------------------------
+
+Inverter chain as the trim step delay
+   A chain of eight L = 8 inverters delayed the trim step by more than 100 ns, and its slow edges kept the
+   timestep near 50 ps for the whole delay. One skewed stage now charges a small node through series PMOS
+   with a nearly constant current. Its ramp costs about ten timepoints, and only the inverter at its end
+   costs an edge.
+
+PMOS of L = 20 at ss
+   A single 0.42/20 PMOS as that current source stopped the ss_cold run in the model check of its bin
+   ("Pclm is not positive"). Two 0.42/9.75 devices in series give the 25 ns delay at tt.
+
+Short and strobe too early
+   With L = 4 in the short's delay stage and L = 1 in the strobe gate, the short closed 0.46 ns after the
+   next stage's release and the strobe rose 0.87 ns after freeze4 at tt, where both need 1 ns. L = 8.5
+   and L = 2 give at least 1.2 ns at ff_hot.
+
+Sharp edges are not cheap at reltol 1e-5
+   Every cluster of sharp driver edges costs 80 to 130 timepoints in the drivers bench. The step stays at
+   20 to 40 ps for the 2 to 3 ns that the edges and their settling take, and about 15 more steps are
+   needed to grow it back to 50 ns. Removing the RC ramps therefore cut the bench at tt from 5239 to 3793
+   timepoints, by 28%, which is far less than the ramps' own cost suggested. The ordered events of a
+   precharge now lie within 12 ns of its start, so that their clusters are short and partly shared.
+
+Reset minimum taken after the reset opened
+   The drivers bench took the reset's minimum over the 20 ns after pre, to catch a glitch in the hand-off
+   from rst. The reset now opens about 12 ns after pre at tt, so the bench read 0 V. The window now ends
+   2 ns after pre.
