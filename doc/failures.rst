@@ -184,8 +184,9 @@ Inverter chain as the trim step delay
    costs an edge.
 
 PMOS of L = 20 at ss
-   A single 0.42/20 PMOS as that current source stopped the ss_cold run in the model check of its bin
-   ("Pclm is not positive"). Two 0.42/9.75 devices in series give the 25 ns delay at tt.
+   A single 0.42/20 PMOS as that current source failed the BSIM model check of its bin at ss ("Pclm is
+   not positive") in a plain ngspice run. The benches set ng_nomodcheck, so there it would have been
+   simulated with that parameter. Two 0.42/9.75 devices in series give the 25 ns delay at tt.
 
 Short and strobe too early
    With L = 4 in the short's delay stage and L = 1 in the strobe gate, the short closed 0.46 ns after the

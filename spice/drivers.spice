@@ -21,6 +21,7 @@ xstage4 frz4 rst4 pre4 rel4 vss reset4 reset4_b hold4 hold4_b release4 release4_
 + vdd vss stage_driver
 
 * gate the strobe with freeze4, buffer the input hold and delay the trim step
-* The step rises 25 ns late at tt, to match the column's settling, and falls without delay.
+* The strobe is strobe_in AND freeze4, so it cannot rise before stage 4 is frozen. The step rises
+* about 25 ns late at tt and falls without delay.
 xcolumn freeze4 strobe_in inhold_in step_in strobe inhold inhold_b step vdd vss column_driver
 .ends drivers
