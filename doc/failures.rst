@@ -204,3 +204,11 @@ Reset minimum taken after the reset opened
    The drivers bench took the reset's minimum over the 20 ns after pre, to catch a glitch in the hand-off
    from rst. The reset now opens about 12 ns after pre at tt, so the bench read 0 V. The window now ends
    2 ns after pre.
+
+Cascade gain lost to the earlier Ct resets
+   With the Ct resets opening about 12 ns into the precharge half-tick instead of 43 ns, every stage
+   precharges about 30 ns longer before its release and keeps a smaller transfer fraction. The cascade
+   gain fell from 232.9 to 176.7 V/V at tt, from 184.8 to 133.7 V/V at ss_cold and from 229.5 to
+   149.6 V/V at ff_hot. A run at tt with the same drivers but the resets opening at 40 ns gave 230.9 V/V,
+   so the timing alone accounts for the loss. The early opening stays, because it shortens the overlap
+   conduction and stores more of each stage's errors, and the gain is not recovered yet.
