@@ -207,8 +207,13 @@ Reset minimum taken after the reset opened
 
 Cascade gain lost to the earlier Ct resets
    With the Ct resets opening about 12 ns into the precharge half-tick instead of 43 ns, every stage
-   precharges about 30 ns longer before its release and keeps a smaller transfer fraction. The cascade
+   precharged about 30 ns longer before its release and kept a smaller transfer fraction. The cascade
    gain fell from 232.9 to 176.7 V/V at tt, from 184.8 to 133.7 V/V at ss_cold and from 229.5 to
    149.6 V/V at ff_hot. A run at tt with the same drivers but the resets opening at 40 ns gave 230.9 V/V,
-   so the timing alone accounts for the loss. The early opening stays, because it shortens the overlap
-   conduction and stores more of each stage's errors, and the gain is not recovered yet.
+   so the timing alone accounts for the loss. Two series 0.42/9.75 PMOS on their own inverter now ramp
+   the reset's end, which opens the resets 35, 51 and 27 ns into the half-tick at tt, ss_cold and ff_hot.
+
+Ramp node shorted to the reset gate
+   The first version of that ramp named its middle node reset_x, which was already the stack node of the
+   reset gate. The two nets merged, the ramp sat near 1.0 V and the resets opened only when pre fell. The
+   ramp's node is now ramp_x.

@@ -261,11 +261,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 370 0 0 {name=l49 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1020 400 2 0 {name=l50 sig_type=std_logic lab=pre_late}
+C {devices/lab_pin.sym} 1020 400 2 0 {name=l50 sig_type=std_logic lab=reset_ramp}
 C {devices/lab_pin.sym} 1060 430 0 0 {name=l51 sig_type=std_logic lab=pre_later_b}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MC3n
-L=4
+L=2
 W=0.42
 nf=1
 mult=1
@@ -279,10 +279,84 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 370 0 0 {name=l53 sig_type=std_logic lab=pre_later_b}
-C {devices/lab_pin.sym} 1280 400 2 0 {name=l54 sig_type=std_logic lab=pre_late}
+C {devices/lab_pin.sym} 1280 400 2 0 {name=l54 sig_type=std_logic lab=reset_ramp}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {L 4 opens the reset 3 ns after the hold} 1340 440 0 0 0.2 0.2 {}
+T {Two L 9.75 in series ramp reset_ramp, so the Ct resets open about 40 ns into the precharge
+half-tick and stages 2 to 4 precharge for about 80 ns before their release. Their own inverter
+keeps the long gates off pre_b, which times the hold.} 1080 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 200 0 0 {name=MEp
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 170 0 0 {name=l208 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1520 200 2 0 {name=l209 sig_type=std_logic lab=pre}
+C {devices/lab_pin.sym} 1560 230 0 0 {name=l210 sig_type=std_logic lab=ramp_b}
+C {devices/lab_pin.sym} 1560 200 0 0 {name=l211 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=MEn
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1720 170 0 0 {name=l212 sig_type=std_logic lab=ramp_b}
+C {devices/lab_pin.sym} 1680 200 2 0 {name=l213 sig_type=std_logic lab=pre}
+C {devices/lab_pin.sym} 1720 230 0 0 {name=l214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1720 200 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MDp[1:0]
+L=9.75
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 170 0 0 {name=l200 sig_type=std_logic lab=vdd,ramp_x}
+C {devices/lab_pin.sym} 1020 200 2 0 {name=l201 sig_type=std_logic lab=ramp_b}
+C {devices/lab_pin.sym} 1060 230 0 0 {name=l202 sig_type=std_logic lab=ramp_x,reset_ramp}
+C {devices/lab_pin.sym} 1060 200 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 200 0 0 {name=MDn
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 170 0 0 {name=l204 sig_type=std_logic lab=reset_ramp}
+C {devices/lab_pin.sym} 1280 200 2 0 {name=l205 sig_type=std_logic lab=ramp_b}
+C {devices/lab_pin.sym} 1320 230 0 0 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 200 0 0 {name=l207 sig_type=std_logic lab=vss}
 T {hold gate} -20 510 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MHp[1:0]
 L=0.25
