@@ -7,7 +7,9 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL := rtl/column_logic.sv
 
-.PHONY: all netlists cosim synth column test reltol startup-calibration clean
+.DELETE_ON_ERROR:
+
+.PHONY: all netlists cosim synth column test reltol crossings startup-calibration clean
 
 all: netlists cosim synth
 
@@ -53,12 +55,48 @@ column: all
 	signoff sim signoff/lodix.toml column --corner tt --out build/column
 	grep -h "decisions at" build/column/spec/column/tt/post.log
 
-# Trip point at code 32 with reltol ten times tighter than the sign-off setting
+# Trip point at code 32 and cascade gain with reltol ten times tighter than the sign-off setting
+RELTOL_RUNS := $(foreach corner,tt ss_cold,$(foreach bench,offset gain,$(foreach tol,normal tight,build/reltol/$(bench)_$(corner)_$(tol).log)))
+
 reltol: all
 	@mkdir -p build/reltol
-	sed 's/reltol=1e-5/reltol=1e-6/' signoff/lodix.toml > build/reltol/lodix_tight.toml
-	signoff sim signoff/lodix.toml offset --corner tt --samples 0 --out build/reltol/normal
-	signoff sim build/reltol/lodix_tight.toml offset --corner tt --samples 0 --out build/reltol/tight
+	rm -f $(RELTOL_RUNS)
+	sed 's/reltol=1e-4/reltol=1e-5/' signoff/lodix.toml > build/reltol/lodix_tight.toml
+	grep -q 'reltol=1e-5' build/reltol/lodix_tight.toml
+	$(MAKE) -j4 $(RELTOL_RUNS)
+	grep -H -o -E '(offset_uv|gain_vv)=[-0-9.e+]+' $(RELTOL_RUNS)
+
+build/reltol/%.log:
+	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | sed 's/^[a-z]*_//; s/_[a-z]*$$//'); \
+	config=signoff/lodix.toml; case $* in *_tight) config=build/reltol/lodix_tight.toml ;; esac; \
+	echo "reltol run $* with $$config" > $@; \
+	signoff sim $$config $$bench --corner $$corner --samples 0 --out build/reltol/$* >> $@ 2>&1
+
+# Block benches at the crossings of the supply, temperature and passive ranges
+# The corners go into a copy of the configuration under build/, so that no row of the sign-off runs
+# at them.
+CROSSINGS := ff_low_supply ss_high_supply ss_low_passives ff_high_passives
+CROSSING_BENCHES := bias startup comparator drivers trim cascade offset gain
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)@$(corner).log))
+
+crossings: all
+	@mkdir -p build/crossings
+	rm -f $(CROSSING_RUNS)
+	{ cat signoff/lodix.toml; \
+	  printf '\n[[corner]]\nname = "ff_low_supply"\nprocess = "ff"\nvdd = 1.62\ntemp = 85\nres = "low"\ncap = "low"\nparams = { vpix = 1.62 }\n'; \
+	  printf '\n[[corner]]\nname = "ss_high_supply"\nprocess = "ss"\nvdd = 1.98\ntemp = -40\nres = "high"\ncap = "high"\nparams = { vpix = 1.98 }\n'; \
+	  printf '\n[[corner]]\nname = "ss_low_passives"\nprocess = "ss"\nvdd = 1.62\ntemp = -40\nres = "low"\ncap = "low"\nparams = { vpix = 1.62 }\n'; \
+	  printf '\n[[corner]]\nname = "ff_high_passives"\nprocess = "ff"\nvdd = 1.98\ntemp = 85\nres = "high"\ncap = "high"\nparams = { vpix = 1.98 }\n'; \
+	} > build/crossings/lodix_crossings.toml
+	signoff validate build/crossings/lodix_crossings.toml
+	$(MAKE) -k -j6 $(CROSSING_RUNS); status=$$?; \
+	grep -H -E '^[a-z_]+ [a-z_]+: ' $(CROSSING_RUNS) | cut -c1-400; exit $$status
+
+build/crossings/%.log:
+	bench=$${*%@*}; corner=$${*#*@}; \
+	echo "crossing run of $$bench at $$corner" > $@; \
+	signoff sim build/crossings/lodix_crossings.toml $$bench --corner $$corner --samples 0 \
+	  --out build/crossings/$$bench@$$corner >> $@ 2>&1
 
 # Calibration from a supply ramp, with reset released 20 us after the supply is final
 startup-calibration: all
