@@ -231,3 +231,10 @@ One capacitor per bit saved little simulation time
    ``libs.ref`` model has the series resistors that add two nodes an instance. The array stays at one
    capacitor per bit and side because its netlist is smaller, and the column's simulation time must be
    cut elsewhere.
+
+Gate hold too short to settle
+   Moving the reset's end off pre_late took a gate load off that node, and the gate holds closed for only
+   3.5 ns at tt. The stage gains fell to 2.4, 2.9, 3.7 and 4.4 and the cascade gain to 75.7 V/V with the
+   late reset (142.6 V/V with the early one), because the gates had not reached VBN and VBP when the holds
+   opened. The hold's pull-up is now 0.42/9.75, and the holds close for 6.9, 10.3 and 5.2 ns at tt,
+   ss_cold and ff_hot. The cascade gain is 210.5 V/V at tt and 169.6 V/V at ss_cold in the gain bench.

@@ -210,7 +210,7 @@ C {devices/lab_pin.sym} 280 430 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {L 1.5 closes the hold after the freeze opens} 300 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MC2p
-L=6
+L=9.75
 W=0.42
 nf=1
 mult=1
@@ -227,7 +227,7 @@ C {devices/lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 400 2 0 {name=l42 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 540 430 0 0 {name=l43 sig_type=std_logic lab=pre_late}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {L 6 sets the hold time} 560 440 0 0 0.2 0.2 {}
+T {L 9.75 sets the hold time, about 7 ns at tt} 560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MC2n
 L=0.25
 W=0.42
