@@ -174,6 +174,50 @@ Goals on bench figures
    Bounds on the gain bench's code step and trim LSB were first written as goals, but a goal can only read
    the figures that rows use. They are now rows of the project's own configuration.
 
+Switch drivers without RC ramps
+-------------------------------
+
+Inverter chain as the trim step delay
+   A chain of eight L = 8 inverters delayed the trim step by more than 100 ns, and its slow edges kept the
+   timestep near 50 ps for the whole delay. One skewed stage now charges a small node through series PMOS
+   with a nearly constant current. Its ramp costs about ten timepoints, and only the inverter at its end
+   costs an edge.
+
+PMOS of L = 20 at ss
+   A single 0.42/20 PMOS as that current source failed the BSIM model check of its bin at ss ("Pclm is
+   not positive") in a plain ngspice run. The benches set ng_nomodcheck, so there it would have been
+   simulated with that parameter. Two 0.42/9.75 devices in series give the 25 ns delay at tt.
+
+Short and strobe too early
+   With L = 4 in the short's delay stage and L = 1 in the strobe gate, the short closed 0.46 ns after the
+   next stage's release and the strobe rose 0.87 ns after freeze4 at tt, where both need 1 ns. L = 8.5
+   and L = 2 give at least 1.2 ns at ff_hot.
+
+Sharp edges are not cheap at reltol 1e-5
+   Every cluster of sharp driver edges costs 80 to 130 timepoints in the drivers bench. The step stays at
+   20 to 40 ps for the 2 to 3 ns that the edges and their settling take, and about 15 more steps are
+   needed to grow it back to 50 ns. Removing the RC ramps therefore cut the bench at tt from 5239 to 3793
+   timepoints, by 28%, which is far less than the ramps' own cost suggested. The ordered events of a
+   precharge now lie within 12 ns of its start, so that their clusters are short and partly shared.
+
+Reset minimum taken after the reset opened
+   The drivers bench took the reset's minimum over the 20 ns after pre, to catch a glitch in the hand-off
+   from rst. The reset now opens about 12 ns after pre at tt, so the bench read 0 V. The window now ends
+   2 ns after pre.
+
+Cascade gain lost to the earlier Ct resets
+   With the Ct resets opening about 12 ns into the precharge half-tick instead of 43 ns, every stage
+   precharged about 30 ns longer before its release and kept a smaller transfer fraction. The cascade
+   gain fell from 232.9 to 176.7 V/V at tt, from 184.8 to 133.7 V/V at ss_cold and from 229.5 to
+   149.6 V/V at ff_hot. A run at tt with the same drivers but the resets opening at 40 ns gave 230.9 V/V,
+   so the timing alone accounts for the loss. Two series 0.42/9.75 PMOS on their own inverter now ramp
+   the reset's end, which opens the resets 35, 51 and 27 ns into the half-tick at tt, ss_cold and ff_hot.
+
+Ramp node shorted to the reset gate
+   The first version of that ramp named its middle node reset_x, which was already the stack node of the
+   reset gate. The two nets merged, the ramp sat near 1.0 V and the resets opened only when pre fell. The
+   ramp's node is now ramp_x.
+
 Trim array
 ----------
 
@@ -187,3 +231,10 @@ One capacitor per bit saved little simulation time
    ``libs.ref`` model has the series resistors that add two nodes an instance. The array stays at one
    capacitor per bit and side because its netlist is smaller, and the column's simulation time must be
    cut elsewhere.
+
+Gate hold too short to settle
+   Moving the reset's end off pre_late took a gate load off that node, and the gate holds closed for only
+   3.5 ns at tt. The stage gains fell to 2.4, 2.9, 3.7 and 4.4 and the cascade gain to 75.7 V/V with the
+   late reset (142.6 V/V with the early one), because the gates had not reached VBN and VBP when the holds
+   opened. The hold's pull-up is now 0.42/9.75, and the holds close for 6.9, 10.3 and 5.2 ns at tt,
+   ss_cold and ff_hot. The cascade gain is 210.5 V/V at tt and 169.6 V/V at ss_cold in the gain bench.
