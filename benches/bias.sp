@@ -105,5 +105,8 @@ echo "vbn_stage1_error_mv = $&vbn_stage1_error_mv"
 echo "vbp_stage1_error_mv = $&vbp_stage1_error_mv"
 echo "timepoints = $&timepoints"
 echo "conversions = 0"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 .end

@@ -220,6 +220,9 @@ let cta_power_uw = 1e6*(energy_wave[end44 + 1] - energy_wave[start4])/2u
 echo "cta_power_uw = $&cta_power_uw"
 echo "timepoints = $timepoints"
 echo "conversions = $&conversions"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

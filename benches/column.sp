@@ -238,6 +238,9 @@ while conversion lt 63
   echo "conversion $&conversion $&calibrating $&nominal_uv $&decision $&size $&input" >> column_table.txt
   let conversion = conversion + 1
 end
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

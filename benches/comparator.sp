@@ -69,6 +69,9 @@ echo "correct = $&correct"
 echo "comparator_power_uw = $&comparator_power_uw"
 echo "timepoints = $&timepoints"
 echo "conversions = $&conversions"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

@@ -236,6 +236,9 @@ end
 if strobe_after_freeze_ns lt 1
   echo "drivers: the strobe rises less than 1 ns after freeze4"
 end
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

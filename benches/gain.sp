@@ -335,6 +335,9 @@ echo "code_step_47_48_uv = $&code_step_47_48_uv"
 echo "code_step_max_uv = $&code_step_max_uv"
 echo "timepoints = $timepoints"
 echo "conversions = $&conversions"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

@@ -418,6 +418,9 @@ echo "noise_with_pixel_uv = $&noise_with_pixel_uv"
 echo "noise_uv = $&noise_uv"
 echo "timepoints = $timepoints"
 echo "conversions = $&conversions"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

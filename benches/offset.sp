@@ -281,6 +281,9 @@ else
     end
   end
 end
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

@@ -196,6 +196,9 @@ echo "decision = $&decision"
 echo "column_step_uv = $&column_step_uv"
 echo "timepoints = $&timepoints"
 echo "conversions = $&conversions"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

@@ -67,5 +67,8 @@ echo "vbn_v = $&vbn_end"
 echo "vbp_v = $&vbp_end"
 echo "timepoints = $&timepoints"
 echo "conversions = 0"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 .end

@@ -215,6 +215,9 @@ let cal_step_uv = 1e6 * (cal_after - cal_before)
 echo "cal_step_uv = $&cal_step_uv"
 echo "timepoints = $&timepoints"
 echo "conversions = $&conversions"
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end

@@ -162,6 +162,9 @@ foreach conv c1 c2 c4 c8 c16 c32
   echo "trim_bit{$bit}_uv = $&trim_bit_uv"
   let index = index + 1
 end
+
+* Print the CPU time of all analyses
+rusage time
 .endc
 
 .end
