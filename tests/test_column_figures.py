@@ -77,15 +77,21 @@ def test_contradicting_decision_gives_no_trip():
 
 
 def test_contradiction_above_the_trip_is_caught_too():
-    result = run(trip_reads=(False, False, False))
+    result = run(trip_uv=430.0, trip_reads=(False, False, False))
     assert "trip_uv" not in result
     assert result["trip_contradictions"] == 2
 
 
 def test_decision_near_the_trip_is_within_resolution():
-    result = run(trip_uv=490.0, trip_reads=(False, False, True))
-    assert result["trip_uv"] == pytest.approx(490.0)
+    result = run(trip_uv=460.0, trip_reads=(False, False, True))
+    assert result["trip_uv"] == pytest.approx(460.0)
     assert result["trip_contradictions"] == 0
+
+
+def test_decision_just_beyond_the_resolution_is_a_contradiction():
+    result = run(trip_uv=440.0, trip_reads=(False, False, True))
+    assert "trip_uv" not in result
+    assert result["trip_contradictions"] == 1
 
 
 def test_saturated_input_gives_no_trip():
