@@ -64,13 +64,15 @@ reltol: all
 	sed 's/reltol=1e-4/reltol=1e-5/' signoff/lodix.toml > build/reltol/lodix_tight.toml
 	grep -q 'reltol=1e-5' build/reltol/lodix_tight.toml
 	$(MAKE) -j4 $(RELTOL_RUNS)
-	grep -H -o -E '(offset_uv|gain_vv)=[-0-9.e+]+' $(RELTOL_RUNS)
+	grep -H -o -E '(offset_uv|gain_vv)=[-0-9.e+]+|exited non-zero' $(RELTOL_RUNS)
 
 build/reltol/%.log:
 	bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | sed 's/^[a-z]*_//; s/_[a-z]*$$//'); \
 	config=signoff/lodix.toml; case $* in *_tight) config=build/reltol/lodix_tight.toml ;; esac; \
 	echo "reltol run $* with $$config" > $@; \
-	signoff sim $$config $$bench --corner $$corner --samples 0 --out build/reltol/$* >> $@ 2>&1
+	signoff sim $$config $$bench --corner $$corner --samples 0 --out build/reltol/$* >> $@ 2>&1 \
+	  || echo "reltol run $*: signoff sim exited non-zero, a row missed or the run failed" >> $@; \
+	grep -q -E '(offset_uv|gain_vv)=' $@ || { cat $@; exit 1; }
 
 # Block benches at the crossings of the supply, temperature and passive ranges
 # The corners go into a copy of the configuration under build/, so that no row of the sign-off runs
@@ -96,7 +98,9 @@ build/crossings/%.log:
 	bench=$${*%@*}; corner=$${*#*@}; \
 	echo "crossing run of $$bench at $$corner" > $@; \
 	signoff sim build/crossings/lodix_crossings.toml $$bench --corner $$corner --samples 0 \
-	  --out build/crossings/$$bench@$$corner >> $@ 2>&1
+	  --out build/crossings/$$bench@$$corner >> $@ 2>&1 \
+	  || echo "crossing run of $$bench at $$corner: signoff sim exited non-zero, a row missed or the run failed" >> $@; \
+	grep -q -E "^$$bench $$corner: " $@ || { cat $@; exit 1; }
 
 # Calibration from a supply ramp, with reset released 20 us after the supply is final
 startup-calibration: all
