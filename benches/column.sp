@@ -12,7 +12,7 @@ Lodix column: calibration, trip point and checked conversions
 .param period = 2u
 .param half_tick = 125n
 .param t_release = 3.01u
-.param first_conversion = 3.75u
+.param first_conversion = 4.25u
 .param cal_step = 500u
 .param test_step = 2m
 .param trim_span = 9.4m
@@ -42,11 +42,11 @@ xpixel_ref colref fd_ref vpix pixel_reset_b row 0 pixel
 rstep_ref fd_ref 0 10k
 
 * Photon step
-* The conversion shape falls at half-tick 1 and returns at half-tick 15. Its size is the 500 uV
+* The conversion shape falls at half-tick 1 and returns at half-tick 8, after stage 1 is frozen. Its size is the 500 uV
 * calibration step while cal_busy is high and the schedule below otherwise. vinjection scales the
 * column fall to fd_step, and the control script sets it from the injection that it measures first.
 vinjection injection 0 dc 1
-vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {14*half_tick - 2n} {period})
+vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {7*half_tick - 2n} {period})
 vschedule schedule 0 pwl(0 {test_step}
 + {t_release - 0.5u} {test_step} {t_release - 0.5u + 1n} 0
 + {first_conversion + 28*period} 0

@@ -9,7 +9,7 @@ Lodix untrimmed offset at mid-code
 
 .param period = 2u
 .param half_tick = 125n
-.param first_conversion = 0.5u
+.param first_conversion = 1u
 .param trim_span = 9.4m
 .param nominal_factor = 0.118
 
@@ -42,7 +42,7 @@ rstep_ref fd_ref 0 10k
 * The control script sets each conversion's size on vlevel while the shape is low, in volts of
 * column fall divided by the pixel's injection factor.
 vlevel level 0 dc 0
-vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {14*half_tick - 2n} {period})
+vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {7*half_tick - 2n} {period})
 bstep step_drive 0 v = -v(level) * v(shape)
 rstep step_drive fd_step 10k
 

@@ -6,15 +6,15 @@
 + rst3 pre3 rel3 sh3 frz4 rst4 pre4 rel4 strobe_in inhold_in step_in vss
 + level=1.8 first=0 half_tick=125n edge=0.5n source=2k
 
-vfrz1 frz1_source vss pulse(0 {level} {first + 7*half_tick} {edge} {edge} {9*half_tick - edge} {16*half_tick})
+vfrz1 frz1_source vss pulse(0 {level} {first + 7*half_tick} {edge} {edge} {5*half_tick - edge} {16*half_tick})
 rfrz1 frz1_source frz1 {source}
-vrst1 rst1_source vss pulse(0 {level} {first + 15*half_tick} {edge} {edge} {1*half_tick - edge} {16*half_tick})
+vrst1 rst1_source vss pulse(0 {level} {first + 11*half_tick} {edge} {edge} {1*half_tick - edge} {16*half_tick})
 rrst1 rst1_source rst1 {source}
-vpre1 pre1_source vss pulse(0 {level} {first + 0*half_tick} {edge} {edge} {1*half_tick - edge} {16*half_tick})
+vpre1 pre1_source vss pulse(0 {level} {first + 12*half_tick} {edge} {edge} {1*half_tick - edge} {16*half_tick})
 rpre1 pre1_source pre1 {source}
-vrel1 rel1_source vss pulse(0 {level} {first + 1*half_tick} {edge} {edge} {14*half_tick - edge} {16*half_tick})
+vrel1 rel1_source vss pulse(0 {level} {first + 1*half_tick} {edge} {edge} {10*half_tick - edge} {16*half_tick})
 rrel1 rel1_source rel1 {source}
-vsh1 sh1_source vss pulse(0 {level} {first + 8*half_tick} {edge} {edge} {7*half_tick - edge} {16*half_tick})
+vsh1 sh1_source vss pulse(0 {level} {first + 8*half_tick} {edge} {edge} {3*half_tick - edge} {16*half_tick})
 rsh1 sh1_source sh1 {source}
 vfrz2 frz2_source vss pulse(0 {level} {first + 10*half_tick} {edge} {edge} {13*half_tick - edge} {16*half_tick})
 rfrz2 frz2_source frz2 {source}
@@ -46,8 +46,8 @@ vrel4 rel4_source vss pulse(0 {level} {first + 14*half_tick} {edge} {edge} {14*h
 rrel4 rel4_source rel4 {source}
 vstrobe_in strobe_in_source vss pulse(0 {level} {first + 0*half_tick} {edge} {edge} {12*half_tick - edge} {16*half_tick})
 rstrobe_in strobe_in_source strobe_in {source}
-vinhold_in inhold_in_source vss pulse(0 {level} {first + 15*half_tick} {edge} {edge} {1*half_tick - edge} {16*half_tick})
+vinhold_in inhold_in_source vss pulse(0 {level} {first + 11*half_tick} {edge} {edge} {1*half_tick - edge} {16*half_tick})
 rinhold_in inhold_in_source inhold_in {source}
-vstep_in step_in_source vss pulse(0 {level} {first + 1*half_tick} {edge} {edge} {14*half_tick - edge} {16*half_tick})
+vstep_in step_in_source vss pulse(0 {level} {first + 1*half_tick} {edge} {edge} {8*half_tick - edge} {16*half_tick})
 rstep_in step_in_source step_in {source}
 .ends phases

@@ -9,7 +9,7 @@ Lodix column power with the synthesized logic
 
 .param period = 2u
 .param half_tick = 125n
-.param first_conversion = 0.55u
+.param first_conversion = 1.05u
 .param trim_span = 9.4m
 .param column_step = 1m
 .param pixel_gain = 0.118
@@ -44,9 +44,9 @@ rstep_ref fd_ref 0 10k
 * Even conversions see the column fall by about 1 mV and odd ones see it rise by as much, so the
 * measured window holds signal of both signs.
 vstep_even step_mid 0 pulse(0 {-column_step/pixel_gain} {first_conversion + half_tick} 2n 2n
-+ {14*half_tick - 2n} {2*period})
++ {7*half_tick - 2n} {2*period})
 vstep_odd step_source step_mid pulse(0 {column_step/pixel_gain} {first_conversion + period + half_tick}
-+ 2n 2n {14*half_tick - 2n} {2*period})
++ 2n 2n {7*half_tick - 2n} {2*period})
 rstep step_source fd_step 10k
 
 * Clock, reset and bypass code 32

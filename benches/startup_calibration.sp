@@ -11,7 +11,7 @@ Lodix calibration after power-up
 .param ramp_start = 0.5u
 .param ramp_end = 1.5u
 .param t_release = 21.51u
-.param first_conversion = {t_release + 0.74u}
+.param first_conversion = {t_release + 1.24u}
 .param cal_step = 500u
 .param test_step = 1m
 .param nominal_factor = 0.118
@@ -45,7 +45,7 @@ rstep_ref fd_ref 0 10k
 * The step falls at half-tick 1 of every conversion. It is the calibration step while cal_busy is
 * high, and afterwards 0 and 1 mV in turn, scaled by the nominal injection factor. The control
 * script measures each step on the column.
-vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {14*half_tick - 2n} {period})
+vshape shape 0 pulse(0 1 {first_conversion + half_tick} 2n 2n {7*half_tick - 2n} {period})
 vparity parity 0 pulse(0 1 {first_conversion + period} 2n 2n {period - 2n} {2*period})
 bstep step_drive 0 v = -(v(shape) / nominal_factor) * (v(cal_busy) > {vdd/2} ? cal_step : test_step * v(parity))
 rstep step_drive fd_step 10k

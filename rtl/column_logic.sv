@@ -35,7 +35,10 @@ module column_logic (
   // Each edge flips one register of a pair, so the Gray count is the XOR of the pair and
   // changes one bit at a time. Rising edges move only from odd half-ticks and falling edges
   // only from even ones, so half-tick 0 always starts on a rising edge.
-  localparam logic [3:0] LAST_HALF_TICK = 4'd15;
+  // Stage 1 is reset at half-tick 11 and precharged from PRECHARGE_START until its release at 1.
+  // The reset half-tick must be odd, because a rising edge moves the count on from it.
+  localparam logic [3:0] RESET_HALF_TICK = 4'd11;
+  localparam logic [3:0] PRECHARGE_START = 4'd12;
 
   logic [3:0] gray_rise, gray_fall, gray, gray_next;
   logic [3:0] half_tick;
@@ -53,9 +56,10 @@ module column_logic (
   assign half_tick = gray_to_binary(gray);
   assign gray_next = binary_to_gray(half_tick + 4'd1);
 
-  // Hold the count at the last half-tick in reset, so the first conversion starts at release
+  // Hold the count at stage 1's reset half-tick, so the first conversion after release runs the
+  // whole stage 1 precharge
   always_ff @(posedge clk or negedge run_n)
-    if (!run_n)            gray_rise <= binary_to_gray(LAST_HALF_TICK);
+    if (!run_n)            gray_rise <= binary_to_gray(RESET_HALF_TICK);
     else if (half_tick[0]) gray_rise <= gray_next ^ gray_fall;
 
   always_ff @(negedge clk or negedge run_n)
@@ -69,11 +73,11 @@ module column_logic (
   endfunction
 
   always_comb begin
-    stage_reset[0]     = half_tick == 4'd15;
-    stage_precharge[0] = half_tick == 4'd0;
-    stage_release[0]   = in_span(half_tick, 4'd1, 4'd14);
-    stage_freeze[0]    = in_span(half_tick, 4'd7, 4'd15);
-    stage_short[0]     = in_span(half_tick, 4'd8, 4'd14);
+    stage_reset[0]     = in_span(half_tick, RESET_HALF_TICK, PRECHARGE_START - 4'd1);
+    stage_precharge[0] = half_tick == PRECHARGE_START;
+    stage_release[0]   = in_span(half_tick, 4'd1, 4'd10);
+    stage_freeze[0]    = in_span(half_tick, 4'd7, PRECHARGE_START - 4'd1);
+    stage_short[0]     = in_span(half_tick, 4'd8, 4'd10);
 
     stage_reset[1]     = half_tick == 4'd6;
     stage_precharge[1] = half_tick == 4'd7;
@@ -93,8 +97,8 @@ module column_logic (
     stage_freeze[3]    = in_span(half_tick, 4'd0, 4'd12);
 
     strobe     = in_span(half_tick, 4'd0, 4'd11);
-    input_hold = half_tick == 4'd15;
-    trim_step  = in_span(half_tick, 4'd1, 4'd14);
+    input_hold = in_span(half_tick, RESET_HALF_TICK, PRECHARGE_START - 4'd1);
+    trim_step  = in_span(half_tick, 4'd1, 4'd8);
   end
 
   // Search clock, once a conversion
@@ -118,8 +122,10 @@ module column_logic (
   // Calibration search
   // A trial code stands for four conversions: the first decision captured belongs to the code
   // before it, and the next three are its votes. After the last bit the upper neighbour of the
-  // result is tried once more, so a single bit lost to noise costs no code.
+  // result is tried once more, so a single bit lost to noise costs no code. The search leaves reset
+  // in a priming slot that absorbs the half-tick 14 ahead of the first conversion.
   localparam logic [2:0] RETRY = 3'd6;
+  localparam logic [2:0] PRIME = 3'd7;
 
   logic [5:0] code, result, final_code;
   logic [2:0] bit_index;
@@ -134,8 +140,8 @@ module column_logic (
     if (!run_n) begin
       code      <= 6'b100000;
       result    <= 6'b000000;
-      bit_index <= 3'd5;
-      slot      <= 2'd0;
+      bit_index <= PRIME;
+      slot      <= 2'd3;
       votes     <= 2'd0;
       searching <= 1'b1;
     end else if (cal_bypass) begin
@@ -146,7 +152,9 @@ module column_logic (
 
       if (slot == 2'd3) begin
         votes <= 2'd0;
-        if (bit_index == RETRY) begin
+        if (bit_index == PRIME) begin
+          bit_index <= 3'd5;
+        end else if (bit_index == RETRY) begin
           if (majority) result <= code;
           else          code   <= result;
           searching <= 1'b0;

@@ -6,6 +6,7 @@ module search_tb;
   localparam real CAL_STEP_UV = 500.0;
   localparam real LSB_UV      = 100.0;
   localparam int  MAX_CONVERSIONS = 32;
+  localparam int  CAL_CONVERSIONS = 28;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -22,9 +23,9 @@ module search_tb;
 
   always #125 clk = !clk;
 
-  // Count conversions from reset release
+  // Count conversions from reset release, each starting with the strobe at half-tick 0
   int conversions;
-  always @(posedge stage_precharge[0]) if (rst_n) conversions++;
+  always @(posedge strobe) if (rst_n) conversions++;
 
   // Behavioural column
   // The trim and the step land at the rising trim step, and the latch decides at the rising strobe.
@@ -63,7 +64,7 @@ module search_tb;
 
     while (!cal_done && conversions <= MAX_CONVERSIONS) @(posedge clk);
     trip = trip_uv(trim, 1'b0);
-    if (cal_done && conversions <= MAX_CONVERSIONS && trim > 6'd0 && trim < 6'd63
+    if (cal_done && conversions == CAL_CONVERSIONS && trim > 6'd0 && trim < 6'd63
         && trip > 400.0 && trip <= 500.0 && half && (expected < 0 || trim == expected)) begin
       passed++;
       $display("search offset %7.1f uV: code %0d, trip %6.1f uV, %0d conversions: pass",
