@@ -7,22 +7,31 @@
 + reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b
 + vdd vss
 
-* stage 1, Ct 5 pF per device for the transfer noise
-* Its release and short switches are wide because they must move the padded 1.2 pF outputs
-* near mid-rail at 1.62 V and -40 C, where a 1 um switch is above 400 kOhm.
+* stage 1, Ct 1.8 pF per device
+* The devices are wide so that they reach subthreshold early in the 580 ns precharge and store
+* their thresholds. A smaller Ct shortens that time further and saves precharge power. Its gate holds
+* are twice the usual width so that the gates settle before the holds open, behind a 100 fF Cc.
+* The release and short switches are wide because they must move the outputs near mid-rail at
+* 1.62 V and -40 C, where a 1 um switch is above 400 kOhm.
 xstage1 inp inn s1p s1n vbn vbp vpre
 + reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b vdd vss
-+ cta wnmos=2 lnmos=0.35 wpmos=4 lpmos=0.35 ct_side=50 cc_side=7 whold=0.84 wswitch=8
++ cta wnmos=6 lnmos=0.35 wpmos=12 lpmos=0.35 ct_side=30 cc_side=7 whold=1.68 wswitch=8
 
 * stage 2, Ct 0.5 pF
+* W/L near 11 for both devices, so that they reach subthreshold within the half-tick at ss_cold.
+* L = 0.35 keeps the NMOS threshold near that of the vbn replica, where a shorter NMOS starts too
+* weakly at -40 C, and keeps the PMOS drain-induced barrier lowering from eating the gain. Its
+* release switch is doubled to hold the output at vpre against the precharge current at ss_cold.
 xstage2 s1p s1n s2p s2n vbn vbp vpre
 + reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b vdd vss
-+ cta wnmos=0.42 lnmos=0.5 wpmos=0.84 lpmos=0.5 ct_side=16 cc_side=5.4 whold=0.84 wswitch=2
++ cta wnmos=4 lnmos=0.35 wpmos=4 lpmos=0.35 ct_side=16 cc_side=5.4 whold=0.84 wswitch=4
 
 * stage 3, Ct 0.5 pF
+* Half the width of stage 2, because its offset is divided by one more stage gain, and the
+* narrower devices save precharge power.
 xstage3 s2p s2n s3p s3n vbn vbp vpre
 + reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b vdd vss
-+ cta wnmos=0.42 lnmos=0.5 wpmos=0.84 lpmos=0.5 ct_side=16 cc_side=5.4 whold=0.84 wswitch=2
++ cta wnmos=2 lnmos=0.35 wpmos=2 lpmos=0.35 ct_side=16 cc_side=5.4 whold=0.84 wswitch=4
 
 * stage 4, Ct 70 fF against the comparator load
 xstage4 s3p s3n outp outn vbn vbp vpre
@@ -30,10 +39,10 @@ xstage4 s3p s3n outp outn vbn vbp vpre
 + cta wnmos=0.42 lnmos=1 wpmos=0.84 lpmos=1 ct_side=5.8 cc_side=5.4 whold=0.84 wswitch=1
 
 * stage 1 output load
-* Stage 1 needs a 5 pF Ct for its noise, so its output is padded to keep Ct/Co near 8. A padding
-* capacitor to vss is used rather than a larger stage-2 Cc, because every freeze and hold swings Cc.
-xpad1p s1p vss sky130_fd_pr__cap_mim_m3_1 W=21.7 L=21.7 MF=1
-xpad1n s1n vss sky130_fd_pr__cap_mim_m3_1 W=21.7 L=21.7 MF=1
+* A small pad trims stage 1's gain. The long precharge lowers its transfer fraction to about 0.45,
+* so Ct/Co is well above 8, and the high stage 1 gain divides the later stages' offset and noise.
+xpad1p s1p vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
+xpad1n s1n vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 
 * estimated wire loads, replaced by extraction once the strip is drawn
 cwire1p s1p vss 4f
