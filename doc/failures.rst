@@ -45,6 +45,33 @@ Short closing charge
    Closing the short raised the floating network by 57 mV after precharge and stage 4's common mode fell
    to 0.69 V at tt. N and P dummies cancel it.
 
+Untrimmed offset from stages 2 and 3
+   With stage 1 precharged from half-tick 12, most of the offset at tt came from stage 2. Its 0.42/0.5
+   NMOS has a threshold sigma of about 17 mV and still carried about a third of its error when released,
+   so stage 2 alone added 1 to 7 mV at the column. Stages 2 and 3 now have W/L near 11 for both devices,
+   and a smaller stage 1 pad raises stage 1's gain from about 3 to about 6, which divides what they add.
+
+Short PMOS in stages 2 to 4
+   At L = 0.15 the PMOS has a drain-induced barrier lowering of about 0.12, so the moving output fed back
+   on its own source and the cascade gain fell from 140 to 43 V/V. Its threshold is also about 0.3 V below
+   that of the vbp replica, and with a 0.15 um NMOS beside it the column's power rose by about 4.6 uW.
+   The PMOS stays at L = 0.35.
+
+Short NMOS in stages 2 and 3 at ss_cold
+   At -40 C an NMOS with L = 0.18 has a threshold about 100 mV above that of a long device such as the
+   vbn replica, so it started its precharge weakly. The stage outputs were 70 to 140 mV above vpre at
+   release and stage 2 added several millivolts at the column. The first cut's stage 2 showed the same at
+   ss_cold. An L = 0.35 NMOS and a 4 um release switch keep the outputs within 10 mV of vpre at release.
+
+Stage 1 gate holds not settled
+   With a 170 fF Cc on stage 1 and 0.84 um gate holds, the PMOS gates of the two sides still differed by
+   10 mV when the holds opened, and that sample's stage 1 offset rose from 0.4 to 1.5 mV. Cc stays at
+   100 fF and the stage 1 holds are 1.68 um wide.
+
+Stage 2 gain lost to a larger stage 3 Cc
+   Raising stage 3's Cc to keep its gate division loaded stage 2's outputs and cut stage 2's gain from 3.9
+   to 2.5. Cc stays at 62 fF in stages 2 to 4.
+
 Comparator, drivers and trim
 ----------------------------
 
@@ -113,6 +140,12 @@ Column bench far beyond its CPU budget
    for each timepoint with 480 MOS devices. A maximum step of 2 ns added about 60 timepoints to every idle
    half-tick. The bench now lets the step grow to 50 ns between events and uses the KLU solver, which gave
    the same cascade figures to five digits. Slower driver edges did not reduce the timepoints.
+
+Mismatch samples from a hand-written deck
+   A deck run with ngspice outside signoff drew different mismatch values for the same seed, and at ss
+   it stopped on a model check (a negative Pclm in the 0.42/20 PMOS of the bias). Signoff starts ngspice
+   with ``set ngbehavior=hsa`` and ``set ng_nomodcheck``. With both in a local ``.spiceinit`` the samples
+   agree with the offset bench.
 
 Column
 ------

@@ -7,15 +7,16 @@
 + reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b
 + vdd vss
 
-* stage 1, Ct 1.8 pF per device
+* stage 1, Ct 1.5 pF per device
 * The devices are wide so that they reach subthreshold early in the 580 ns precharge and store
-* their thresholds. A smaller Ct shortens that time further and saves precharge power. Its gate holds
-* are twice the usual width so that the gates settle before the holds open, behind a 100 fF Cc.
+* their thresholds. The small Ct shortens that time further, saves precharge power and keeps the
+* cascade gain at ss_cold within the offset bench's 400 V/V. Its gate holds are twice the usual
+* width so that the gates settle before the holds open, behind a 100 fF Cc.
 * The release and short switches are wide because they must move the outputs near mid-rail at
 * 1.62 V and -40 C, where a 1 um switch is above 400 kOhm.
 xstage1 inp inn s1p s1n vbn vbp vpre
 + reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b vdd vss
-+ cta wnmos=6 lnmos=0.35 wpmos=12 lpmos=0.35 ct_side=30 cc_side=7 whold=1.68 wswitch=8
++ cta wnmos=5 lnmos=0.35 wpmos=10 lpmos=0.35 ct_side=27 cc_side=7 whold=1.68 wswitch=8
 
 * stage 2, Ct 0.5 pF
 * W/L near 11 for both devices, so that they reach subthreshold within the half-tick at ss_cold.
@@ -40,7 +41,7 @@ xstage4 s3p s3n outp outn vbn vbp vpre
 
 * stage 1 output load
 * A small pad trims stage 1's gain. The long precharge lowers its transfer fraction to about 0.45,
-* so Ct/Co is well above 8, and the high stage 1 gain divides the later stages' offset and noise.
+* so Ct/Co is well above 8, and a stage 1 gain near 5 divides the later stages' offset and noise.
 xpad1p s1p vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 xpad1n s1n vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 MF=1
 

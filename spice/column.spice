@@ -5,9 +5,9 @@
 + code2 code1 code0 half dout
 
 * bias generator and the two column sinks
-* The vbp replica is 3 um wide, which lifts vbp by about 10 mV and trims the PMOS precharge charge
+* The vbp replica is 4 um wide, which lifts vbp by about 25 mV and trims the PMOS precharge charge
 * of the wider transfer devices.
-xbias vdd vss vsink vcasc vbn vbp bias wbn=0.42 lbn=10 wbp=3 lbp=1
+xbias vdd vss vsink vcasc vbn vbp bias wbn=0.42 lbn=10 wbp=4 lbp=1
 xsink col vss vsink vcasc column_sink
 xsink_ref colref vss vsink vcasc column_sink
 
