@@ -10,40 +10,68 @@ Lodix column input-referred noise estimate
 .param h = 125n
 .param period = '16*h'
 .param t0 = 1u
-.param conversions = 18
 .param injection = 0.118
 .param trim_span = 9.4m
-.param width = 1n
+.param width = 0.25n
+.param ramp = 0.05n
+.param read_after = 3n
 
-* injection instants within a conversion, replaced by the measured ones before the main run
-.param at_input = 3n
-.param at_gate1 = 32n
-.param at_reset1 = 46n
+* Conversion plan
+* Conversion 0 is warm-up. Each test conversion carries at most one test charge a stage, because
+* the bench reads every stage output at its hand-off and takes each test at the first stage that it
+* reaches. The stage 2 gate holds couple back into stage 1's frozen outputs, so they share no
+* conversion with a stage 1 test.
+.param c_first_reference = 1
+.param c_input = 2
+.param c_release2 = 2
+.param c_gate1n = 3
+.param c_release3 = 3
+.param c_gate1p = 4
+.param c_release4 = 4
+.param c_reset1n = 5
+.param c_reset1p = 6
+.param c_release1 = 7
+.param c_gate2n = 8
+.param c_gate2p = 9
+.param c_last_reference = 10
+.param c_vpre = 11
+.param c_signal = 12
+.param conversions = 13
+
+* Injection instants from the start of the conversion that the charge reaches
+* The control script replaces them with the measured ones before the main run. Stage 1 precharges in
+* the conversion before its own, so its instants are negative.
+.param at_input = -497n
+.param at_gate1 = -464n
+.param at_reset1 = -449n
 .param at_release1 = 128n
-.param at_gate2 = 907n
+.param at_gate2 = 911n
 .param at_release2 = 1003n
 .param at_release3 = 1378n
 .param at_release4 = 1753n
 
-* test charges, each about 0.2 mV on its node
-.param q_input = 0.5f
-.param q_gate1 = 20a
-.param q_reset1 = 1f
-.param q_release1 = 0.25f
-.param q_gate2 = 12a
-.param q_release2 = 25a
-.param q_release3 = 25a
-.param q_release4 = 10a
+* Test charges, each about 1 mV on its node and 2 mV on the Ct nodes, which move fast as they open
+.param q_input = 2.5f
+.param q_gate1 = 110a
+.param q_reset1 = 10f
+.param q_release1 = 1.2f
+.param q_gate2 = 70a
+.param q_release2 = 130a
+.param q_release3 = 130a
+.param q_release4 = 25a
 
 * Supplies and bench levels
+* Vpre steps by 1 mV over conversion c_vpre, from after the last release of the conversion before,
+* which leaves that conversion clean.
 vdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 1
-vpix vpix_source 0 {vpix}
-rvpix vpix_source vpix 1
-vpre vpre_source 0 pwl(0 {vdd/2} {t0 + 15*period} {vdd/2} {t0 + 15*period + 2n} {vdd/2 + 1m}
-+ {t0 + 16*period - h/2} {vdd/2 + 1m} {t0 + 16*period - h/2 + 2n} {vdd/2})
+vpre vpre_source 0 pwl(0 {vdd/2}
++ {t0 + (c_vpre - 1)*period + 14.5*h} {vdd/2} {t0 + (c_vpre - 1)*period + 14.5*h + 2n} {vdd/2 + 1m}
++ {t0 + c_vpre*period + 14.5*h} {vdd/2 + 1m} {t0 + c_vpre*period + 14.5*h + 2n} {vdd/2})
 rvpre vpre_source vpre 200
 cvpre vpre 0 100p
+vpix vpix_source 0 {vpix}
+rvpix vpix_source vpix 1
 vtrim_lo trim_lo_source 0 {vdd/2 - trim_span/2}
 rtrim_lo trim_lo_source vtrim_lo 200
 ctrim_lo vtrim_lo 0 100p
@@ -72,34 +100,72 @@ rcode0 code_low_source code0 5k
 vhalf half_source 0 0
 rhalf half_source half 5k
 
-* Photon step of 1 mV in conversion 16 alone
-* It returns at half-tick 8, after stage 1 is frozen, because the column settles too slowly to
-* return at half-tick 15 unseen by the next conversion.
-vshape shape 0 pulse(0 1 {t0 + 16*period + h} 2n 2n {7*h - 2n} {100*period}) ac 1
+* Photon step of 1 mV in conversion c_signal
+* It returns at half-tick 8, after stage 1 is frozen, as in the column bench.
+vshape shape 0 pulse(0 1 {t0 + c_signal*period + h} 2n 2n {7*h - 2n} {100*period}) ac 1
 bstep step_drive 0 v = -v(shape) * 1m / {injection}
 rstep step_drive fd_step 10k
 
 * Test charges
-* Each is a 1 ns current pulse into one p-side node just after its switch opens, one node a
-* conversion from conversion 6 on. Conversions 0 to 4 are warm-up, while the gate hold levels settle
-* under their load, and conversions 5 and 17 take none and are the reference.
-iinput 0 xcolumn.inp pulse(0 {q_input/width} {t0 + 6*period + at_input} 0.1n 0.1n {width - 0.1n} 1)
-igate1 0 xcolumn.xstrip.xcascade.xstage1.gnp
-+ pulse(0 {q_gate1/width} {t0 + 7*period + at_gate1} 0.1n 0.1n {width - 0.1n} 1)
-ireset1 0 xcolumn.xstrip.xcascade.xstage1.snp
-+ pulse(0 {q_reset1/width} {t0 + 8*period + at_reset1} 0.1n 0.1n {width - 0.1n} 1)
-irelease1 0 xcolumn.xstrip.xcascade.s1p
-+ pulse(0 {q_release1/width} {t0 + 9*period + at_release1} 0.1n 0.1n {width - 0.1n} 1)
-igate1p 0 xcolumn.xstrip.xcascade.xstage1.gpp
-+ pulse(0 {q_gate1/width} {t0 + 10*period + at_gate1} 0.1n 0.1n {width - 0.1n} 1)
-igate2 0 xcolumn.xstrip.xcascade.xstage2.gnp
-+ pulse(0 {q_gate2/width} {t0 + 11*period + at_gate2} 0.1n 0.1n {width - 0.1n} 1)
-irelease2 0 xcolumn.xstrip.xcascade.s2p
-+ pulse(0 {q_release2/width} {t0 + 12*period + at_release2} 0.1n 0.1n {width - 0.1n} 1)
-irelease3 0 xcolumn.xstrip.xcascade.s3p
-+ pulse(0 {q_release3/width} {t0 + 13*period + at_release3} 0.1n 0.1n {width - 0.1n} 1)
-irelease4 0 xcolumn.xstrip.outp
-+ pulse(0 {q_release4/width} {t0 + 14*period + at_release4} 0.1n 0.1n {width - 0.1n} 1)
+* Each is a 0.25 ns current pulse into one p-side node just after its switch opens. The node is read
+* at the pulse's start and 3 ns after its end, once the charge has spread onto the capacitors behind
+* the switches around it. Every source also has zero-valued corners at the same instants of both
+* reference conversions, so each of them has timepoints exactly where the node is read.
+iinput 0 xcolumn.inp pwl(0 0
++ {t0 + c_first_reference*period + at_input} 0 {t0 + c_first_reference*period + at_input + ramp} 0 {t0 + c_first_reference*period + at_input + width} 0 {t0 + c_first_reference*period + at_input + width + read_after} 0
++ {t0 + c_input*period + at_input} 0 {t0 + c_input*period + at_input + ramp} {q_input/(width - ramp)}
++ {t0 + c_input*period + at_input + width - ramp} {q_input/(width - ramp)} {t0 + c_input*period + at_input + width} 0 {t0 + c_input*period + at_input + width + read_after} 0
++ {t0 + c_last_reference*period + at_input} 0 {t0 + c_last_reference*period + at_input + ramp} 0 {t0 + c_last_reference*period + at_input + width} 0 {t0 + c_last_reference*period + at_input + width + read_after} 0)
+igate1n 0 xcolumn.xstrip.xcascade.xstage1.gnp pwl(0 0
++ {t0 + c_first_reference*period + at_gate1} 0 {t0 + c_first_reference*period + at_gate1 + ramp} 0 {t0 + c_first_reference*period + at_gate1 + width} 0 {t0 + c_first_reference*period + at_gate1 + width + read_after} 0
++ {t0 + c_gate1n*period + at_gate1} 0 {t0 + c_gate1n*period + at_gate1 + ramp} {q_gate1/(width - ramp)}
++ {t0 + c_gate1n*period + at_gate1 + width - ramp} {q_gate1/(width - ramp)} {t0 + c_gate1n*period + at_gate1 + width} 0 {t0 + c_gate1n*period + at_gate1 + width + read_after} 0
++ {t0 + c_last_reference*period + at_gate1} 0 {t0 + c_last_reference*period + at_gate1 + ramp} 0 {t0 + c_last_reference*period + at_gate1 + width} 0 {t0 + c_last_reference*period + at_gate1 + width + read_after} 0)
+igate1p 0 xcolumn.xstrip.xcascade.xstage1.gpp pwl(0 0
++ {t0 + c_first_reference*period + at_gate1} 0 {t0 + c_first_reference*period + at_gate1 + ramp} 0 {t0 + c_first_reference*period + at_gate1 + width} 0 {t0 + c_first_reference*period + at_gate1 + width + read_after} 0
++ {t0 + c_gate1p*period + at_gate1} 0 {t0 + c_gate1p*period + at_gate1 + ramp} {q_gate1/(width - ramp)}
++ {t0 + c_gate1p*period + at_gate1 + width - ramp} {q_gate1/(width - ramp)} {t0 + c_gate1p*period + at_gate1 + width} 0 {t0 + c_gate1p*period + at_gate1 + width + read_after} 0
++ {t0 + c_last_reference*period + at_gate1} 0 {t0 + c_last_reference*period + at_gate1 + ramp} 0 {t0 + c_last_reference*period + at_gate1 + width} 0 {t0 + c_last_reference*period + at_gate1 + width + read_after} 0)
+ireset1n 0 xcolumn.xstrip.xcascade.xstage1.snp pwl(0 0
++ {t0 + c_first_reference*period + at_reset1} 0 {t0 + c_first_reference*period + at_reset1 + ramp} 0 {t0 + c_first_reference*period + at_reset1 + width} 0 {t0 + c_first_reference*period + at_reset1 + width + read_after} 0
++ {t0 + c_reset1n*period + at_reset1} 0 {t0 + c_reset1n*period + at_reset1 + ramp} {q_reset1/(width - ramp)}
++ {t0 + c_reset1n*period + at_reset1 + width - ramp} {q_reset1/(width - ramp)} {t0 + c_reset1n*period + at_reset1 + width} 0 {t0 + c_reset1n*period + at_reset1 + width + read_after} 0
++ {t0 + c_last_reference*period + at_reset1} 0 {t0 + c_last_reference*period + at_reset1 + ramp} 0 {t0 + c_last_reference*period + at_reset1 + width} 0 {t0 + c_last_reference*period + at_reset1 + width + read_after} 0)
+ireset1p 0 xcolumn.xstrip.xcascade.xstage1.spp pwl(0 0
++ {t0 + c_first_reference*period + at_reset1} 0 {t0 + c_first_reference*period + at_reset1 + ramp} 0 {t0 + c_first_reference*period + at_reset1 + width} 0 {t0 + c_first_reference*period + at_reset1 + width + read_after} 0
++ {t0 + c_reset1p*period + at_reset1} 0 {t0 + c_reset1p*period + at_reset1 + ramp} {q_reset1/(width - ramp)}
++ {t0 + c_reset1p*period + at_reset1 + width - ramp} {q_reset1/(width - ramp)} {t0 + c_reset1p*period + at_reset1 + width} 0 {t0 + c_reset1p*period + at_reset1 + width + read_after} 0
++ {t0 + c_last_reference*period + at_reset1} 0 {t0 + c_last_reference*period + at_reset1 + ramp} 0 {t0 + c_last_reference*period + at_reset1 + width} 0 {t0 + c_last_reference*period + at_reset1 + width + read_after} 0)
+irelease1 0 xcolumn.xstrip.xcascade.s1p pwl(0 0
++ {t0 + c_first_reference*period + at_release1} 0 {t0 + c_first_reference*period + at_release1 + ramp} 0 {t0 + c_first_reference*period + at_release1 + width} 0 {t0 + c_first_reference*period + at_release1 + width + read_after} 0
++ {t0 + c_release1*period + at_release1} 0 {t0 + c_release1*period + at_release1 + ramp} {q_release1/(width - ramp)}
++ {t0 + c_release1*period + at_release1 + width - ramp} {q_release1/(width - ramp)} {t0 + c_release1*period + at_release1 + width} 0 {t0 + c_release1*period + at_release1 + width + read_after} 0
++ {t0 + c_last_reference*period + at_release1} 0 {t0 + c_last_reference*period + at_release1 + ramp} 0 {t0 + c_last_reference*period + at_release1 + width} 0 {t0 + c_last_reference*period + at_release1 + width + read_after} 0)
+igate2n 0 xcolumn.xstrip.xcascade.xstage2.gnp pwl(0 0
++ {t0 + c_first_reference*period + at_gate2} 0 {t0 + c_first_reference*period + at_gate2 + ramp} 0 {t0 + c_first_reference*period + at_gate2 + width} 0 {t0 + c_first_reference*period + at_gate2 + width + read_after} 0
++ {t0 + c_gate2n*period + at_gate2} 0 {t0 + c_gate2n*period + at_gate2 + ramp} {q_gate2/(width - ramp)}
++ {t0 + c_gate2n*period + at_gate2 + width - ramp} {q_gate2/(width - ramp)} {t0 + c_gate2n*period + at_gate2 + width} 0 {t0 + c_gate2n*period + at_gate2 + width + read_after} 0
++ {t0 + c_last_reference*period + at_gate2} 0 {t0 + c_last_reference*period + at_gate2 + ramp} 0 {t0 + c_last_reference*period + at_gate2 + width} 0 {t0 + c_last_reference*period + at_gate2 + width + read_after} 0)
+igate2p 0 xcolumn.xstrip.xcascade.xstage2.gpp pwl(0 0
++ {t0 + c_first_reference*period + at_gate2} 0 {t0 + c_first_reference*period + at_gate2 + ramp} 0 {t0 + c_first_reference*period + at_gate2 + width} 0 {t0 + c_first_reference*period + at_gate2 + width + read_after} 0
++ {t0 + c_gate2p*period + at_gate2} 0 {t0 + c_gate2p*period + at_gate2 + ramp} {q_gate2/(width - ramp)}
++ {t0 + c_gate2p*period + at_gate2 + width - ramp} {q_gate2/(width - ramp)} {t0 + c_gate2p*period + at_gate2 + width} 0 {t0 + c_gate2p*period + at_gate2 + width + read_after} 0
++ {t0 + c_last_reference*period + at_gate2} 0 {t0 + c_last_reference*period + at_gate2 + ramp} 0 {t0 + c_last_reference*period + at_gate2 + width} 0 {t0 + c_last_reference*period + at_gate2 + width + read_after} 0)
+irelease2 0 xcolumn.xstrip.xcascade.s2p pwl(0 0
++ {t0 + c_first_reference*period + at_release2} 0 {t0 + c_first_reference*period + at_release2 + ramp} 0 {t0 + c_first_reference*period + at_release2 + width} 0 {t0 + c_first_reference*period + at_release2 + width + read_after} 0
++ {t0 + c_release2*period + at_release2} 0 {t0 + c_release2*period + at_release2 + ramp} {q_release2/(width - ramp)}
++ {t0 + c_release2*period + at_release2 + width - ramp} {q_release2/(width - ramp)} {t0 + c_release2*period + at_release2 + width} 0 {t0 + c_release2*period + at_release2 + width + read_after} 0
++ {t0 + c_last_reference*period + at_release2} 0 {t0 + c_last_reference*period + at_release2 + ramp} 0 {t0 + c_last_reference*period + at_release2 + width} 0 {t0 + c_last_reference*period + at_release2 + width + read_after} 0)
+irelease3 0 xcolumn.xstrip.xcascade.s3p pwl(0 0
++ {t0 + c_first_reference*period + at_release3} 0 {t0 + c_first_reference*period + at_release3 + ramp} 0 {t0 + c_first_reference*period + at_release3 + width} 0 {t0 + c_first_reference*period + at_release3 + width + read_after} 0
++ {t0 + c_release3*period + at_release3} 0 {t0 + c_release3*period + at_release3 + ramp} {q_release3/(width - ramp)}
++ {t0 + c_release3*period + at_release3 + width - ramp} {q_release3/(width - ramp)} {t0 + c_release3*period + at_release3 + width} 0 {t0 + c_release3*period + at_release3 + width + read_after} 0
++ {t0 + c_last_reference*period + at_release3} 0 {t0 + c_last_reference*period + at_release3 + ramp} 0 {t0 + c_last_reference*period + at_release3 + width} 0 {t0 + c_last_reference*period + at_release3 + width + read_after} 0)
+irelease4 0 xcolumn.xstrip.outp pwl(0 0
++ {t0 + c_first_reference*period + at_release4} 0 {t0 + c_first_reference*period + at_release4 + ramp} 0 {t0 + c_first_reference*period + at_release4 + width} 0 {t0 + c_first_reference*period + at_release4 + width + read_after} 0
++ {t0 + c_release4*period + at_release4} 0 {t0 + c_release4*period + at_release4 + ramp} {q_release4/(width - ramp)}
++ {t0 + c_release4*period + at_release4 + width - ramp} {q_release4/(width - ramp)} {t0 + c_release4*period + at_release4 + width} 0 {t0 + c_release4*period + at_release4 + width + read_after} 0
++ {t0 + c_last_reference*period + at_release4} 0 {t0 + c_last_reference*period + at_release4 + ramp} 0 {t0 + c_last_reference*period + at_release4 + width} 0 {t0 + c_last_reference*period + at_release4 + width + read_after} 0)
 
 * Absolute temperature for kT
 bkelvin kelvin 0 v = temper + 273.15
@@ -120,6 +186,24 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 .csparam t_period = {period}
 .csparam t_half = {h}
 .csparam t_stop = {t0 + conversions*period + 40n}
+.csparam conversion_count = {conversions}
+.csparam first_reference = {c_first_reference}
+.csparam last_reference = {c_last_reference}
+.csparam vpre_conversion = {c_vpre}
+.csparam signal_conversion = {c_signal}
+.csparam pulse_width = {width}
+.csparam read_after = {read_after}
+.csparam c_input = {c_input}
+.csparam c_gate1n = {c_gate1n}
+.csparam c_gate1p = {c_gate1p}
+.csparam c_reset1n = {c_reset1n}
+.csparam c_reset1p = {c_reset1p}
+.csparam c_release1 = {c_release1}
+.csparam c_gate2n = {c_gate2n}
+.csparam c_gate2p = {c_gate2p}
+.csparam c_release2 = {c_release2}
+.csparam c_release3 = {c_release3}
+.csparam c_release4 = {c_release4}
 .csparam q_input = {q_input}
 .csparam q_gate1 = {q_gate1}
 .csparam q_reset1 = {q_reset1}
@@ -133,17 +217,176 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 set num_threads=1
 
 * Continuous noise of the column pair
-* The pixel is held in reset at time zero, which sets the column level of a conversion. The
-* differential column noise is weighted by the sampling of stage 1: the input hold samples at the
-* start of the conversion, the transfer sources follow the running mean of their gates from there
-* to the freeze at half-tick 7, and the output keeps what arrives after its release at half-tick 1.
-* This running-mean weighting is an estimate of the real stage. The pixel reset device conducts at
-* time zero and is left out, because it is off while a conversion runs.
+* The pixel is held in reset at time zero, which sets the column level of a conversion. Its reset
+* device is left out, because it is off while a conversion runs.
 echo "noise: continuous noise of the column pair"
 noise v(col, colref) vshape dec 20 100 10g 1
+
+* Find the switch instants in conversion 0
+* KLU is switched on only now, because it breaks .noise. Stage 1's precharge at half-tick 12 of
+* conversion 0 belongs to conversion 1, and the phases repeat, so one conversion gives every instant.
+option klu
+echo "noise: switch instants"
+save v(xcolumn.inhold) v(xcolumn.inhold_b) v(xcolumn.hold1) v(xcolumn.hold1_b) v(xcolumn.hold2) v(xcolumn.hold2_b)
++ v(xcolumn.reset1) v(xcolumn.reset1_b) v(xcolumn.reset2) v(xcolumn.reset2_b)
++ v(xcolumn.reset3) v(xcolumn.reset3_b) v(xcolumn.reset4) v(xcolumn.reset4_b)
++ v(xcolumn.release1) v(xcolumn.release1_b) v(xcolumn.release2) v(xcolumn.release2_b)
++ v(xcolumn.release3) v(xcolumn.release3_b) v(xcolumn.release4) v(xcolumn.release4_b)
++ v(xcolumn.freeze1) v(xcolumn.freeze2) v(xcolumn.freeze3) v(xcolumn.freeze4) v(xcolumn.strobe) v(kelvin)
+let t_probe = t_first + 15 * t_half
+tran 50n $&t_probe
+let probe_points = length(time)
+let kelvin_k = v(kelvin)[0]
+let half_level = supply / 2
+let strobe_level = supply / 10
+
+* Search each window from 5 ns before its half-tick
+let from12 = t_first + 12 * t_half - 5n
+let from1 = t_first + t_half - 5n
+let from7 = t_first + 7 * t_half - 5n
+let from8 = t_first + 8 * t_half - 5n
+let from10 = t_first + 10 * t_half - 5n
+let from11 = t_first + 11 * t_half - 5n
+let from13 = t_first + 13 * t_half - 5n
+let from14 = t_first + 14 * t_half - 5n
+let from0 = t_first - 5n
+let windows = vector(28)
+let found = vector(28)
+let term = 0
+foreach window from12 from12 from12 from12 from12 from1 from1 from7 from7 from7 from7 from8 from8
++ from10 from10 from10 from11 from11 from13 from13 from13 from14 from14 from0 from0 from12 from12 from7
+  let windows[term] = $window
+  let term = term + 1
+end
+meas tran input_open when v(xcolumn.inhold)=$&half_level fall=1 from=$&from12
+meas tran input_open_b when v(xcolumn.inhold_b)=$&half_level rise=1 from=$&from12
+meas tran gate1_open when v(xcolumn.hold1)=$&half_level fall=1 from=$&from12
+meas tran reset1_open when v(xcolumn.reset1)=$&half_level fall=1 from=$&from12
+meas tran reset1_open_b when v(xcolumn.reset1_b)=$&half_level rise=1 from=$&from12
+meas tran release1_open when v(xcolumn.release1)=$&half_level rise=1 from=$&from1
+meas tran release1_open_b when v(xcolumn.release1_b)=$&half_level fall=1 from=$&from1
+meas tran freeze1_shut when v(xcolumn.freeze1)=$&half_level rise=1 from=$&from7
+meas tran gate2_open when v(xcolumn.hold2)=$&half_level fall=1 from=$&from7
+meas tran reset2_open when v(xcolumn.reset2)=$&half_level fall=1 from=$&from7
+meas tran reset2_open_b when v(xcolumn.reset2_b)=$&half_level rise=1 from=$&from7
+meas tran release2_open when v(xcolumn.release2)=$&half_level rise=1 from=$&from8
+meas tran release2_open_b when v(xcolumn.release2_b)=$&half_level fall=1 from=$&from8
+meas tran freeze2_shut when v(xcolumn.freeze2)=$&half_level rise=1 from=$&from10
+meas tran reset3_open when v(xcolumn.reset3)=$&half_level fall=1 from=$&from10
+meas tran reset3_open_b when v(xcolumn.reset3_b)=$&half_level rise=1 from=$&from10
+meas tran release3_open when v(xcolumn.release3)=$&half_level rise=1 from=$&from11
+meas tran release3_open_b when v(xcolumn.release3_b)=$&half_level fall=1 from=$&from11
+meas tran freeze3_shut when v(xcolumn.freeze3)=$&half_level rise=1 from=$&from13
+meas tran reset4_open when v(xcolumn.reset4)=$&half_level fall=1 from=$&from13
+meas tran reset4_open_b when v(xcolumn.reset4_b)=$&half_level rise=1 from=$&from13
+meas tran release4_open when v(xcolumn.release4)=$&half_level rise=1 from=$&from14
+meas tran release4_open_b when v(xcolumn.release4_b)=$&half_level fall=1 from=$&from14
+meas tran freeze4_shut when v(xcolumn.freeze4)=$&half_level rise=1 from=$&from0
+meas tran strobe_time when v(xcolumn.strobe)=$&strobe_level rise=1 from=$&from0
+meas tran gate1_shut when v(xcolumn.hold1)=$&half_level rise=1 from=$&from12
+meas tran gate1_open_b when v(xcolumn.hold1_b)=$&half_level rise=1 from=$&from12
+meas tran gate2_open_b when v(xcolumn.hold2_b)=$&half_level rise=1 from=$&from7
+
+* stop on any instant not found within 100 ns of its window
+* A failed measure keeps its old value, so each one is read against its own window.
+let term = 0
+foreach instant input_open input_open_b gate1_open reset1_open reset1_open_b release1_open
++ release1_open_b freeze1_shut gate2_open reset2_open reset2_open_b release2_open release2_open_b
++ freeze2_shut reset3_open reset3_open_b release3_open release3_open_b freeze3_shut reset4_open
++ reset4_open_b release4_open release4_open_b freeze4_shut strobe_time gate1_shut gate1_open_b gate2_open_b
+  let found[term] = $instant
+  let term = term + 1
+end
+let lateness = found - windows
+if vecmin(lateness) le 0
+  echo "noise: a switch instant lies before its window"
+  quit 1
+end
+if vecmax(lateness) ge 100n
+  echo "noise: a switch instant was not found within 100 ns of its window"
+  quit 1
+end
+let strobe_delay = strobe_time - t_first
+
+* take each switch as open when both of its gates have passed mid-rail
+* The gate holds' dummies are driven by the complement, so a hold is open only once both have moved.
+let input_open = (input_open + input_open_b + abs(input_open - input_open_b)) / 2
+let gate1_open = (gate1_open + gate1_open_b + abs(gate1_open - gate1_open_b)) / 2
+let gate2_open = (gate2_open + gate2_open_b + abs(gate2_open - gate2_open_b)) / 2
+let reset1_open = (reset1_open + reset1_open_b + abs(reset1_open - reset1_open_b)) / 2
+let release1_open = (release1_open + release1_open_b + abs(release1_open - release1_open_b)) / 2
+let reset2_open = (reset2_open + reset2_open_b + abs(reset2_open - reset2_open_b)) / 2
+let release2_open = (release2_open + release2_open_b + abs(release2_open - release2_open_b)) / 2
+let reset3_open = (reset3_open + reset3_open_b + abs(reset3_open - reset3_open_b)) / 2
+let release3_open = (release3_open + release3_open_b + abs(release3_open - release3_open_b)) / 2
+let reset4_open = (reset4_open + reset4_open_b + abs(reset4_open - reset4_open_b)) / 2
+let release4_open = (release4_open + release4_open_b + abs(release4_open - release4_open_b)) / 2
+
+* inject 1.5 ns after each switch opens, counted from the start of the conversion it reaches
+let start1 = t_first + t_period
+let at_input = input_open - start1 + 1.5n
+let at_gate1 = gate1_open - start1 + 1.5n
+let at_reset1 = reset1_open - start1 + 1.5n
+let at_release1 = release1_open - t_first + 1.5n
+let at_gate2 = gate2_open - t_first + 1.5n
+let at_release2 = release2_open - t_first + 1.5n
+let at_release3 = release3_open - t_first + 1.5n
+let at_release4 = release4_open - t_first + 1.5n
+if at_gate1 + pulse_width + read_after ge at_reset1 - 1.5n
+  echo "noise: the stage 1 gate-hold charge would overlap the Ct reset opening"
+  quit 1
+end
+alterparam at_input = $&at_input
+alterparam at_gate1 = $&at_gate1
+alterparam at_reset1 = $&at_reset1
+alterparam at_release1 = $&at_release1
+alterparam at_gate2 = $&at_gate2
+alterparam at_release2 = $&at_release2
+alterparam at_release3 = $&at_release3
+alterparam at_release4 = $&at_release4
+let close_ns = (gate1_shut - from12 - 5n) * 1e9
+let open_ns = (gate1_open - from12 - 5n) * 1e9
+let input_ns = (input_open - from12 - 5n) * 1e9
+let reset_ns = (reset1_open - from12 - 5n) * 1e9
+echo "noise: at half-tick 12 the input holds open at $&input_ns ns, the gate holds close at $&close_ns ns and open at $&open_ns ns, the Ct resets open at $&reset_ns ns"
+
+* Running-mean instants of each stage, from its Ct reset opening to its release and its freeze
+let release1_after = release1_open + t_period - reset1_open
+let freeze1_after = freeze1_shut + t_period - reset1_open
+let x1 = release1_after / freeze1_after
+let x2 = (release2_open - reset2_open) / (freeze2_shut - reset2_open)
+let x3 = (release3_open - reset3_open) / (freeze3_shut - reset3_open)
+let x4 = (release4_open - reset4_open) / (freeze4_shut + t_period - reset4_open)
+set window_value = $&freeze1_after
+set released_value = $&release1_after
+set probe_value = $&probe_points
+
+* Start the table
+let t_input = at_input
+let t_gate1 = at_gate1
+let t_reset1 = at_reset1
+let t_release1 = at_release1
+let t_gate2 = at_gate2
+let t_release2 = at_release2
+let t_release3 = at_release3
+let t_release4 = at_release4
+set instant_values = ( $&t_input $&t_gate1 $&t_gate1 $&t_reset1 $&t_reset1 $&t_release1 $&t_gate2 $&t_gate2 $&t_release2 $&t_release3 $&t_release4 )
+set strobe_value = $&strobe_delay
+echo "kelvin $&kelvin_k" > noise_table.txt
+echo "transfer 1 $&x1 release1 reset1n" >> noise_table.txt
+echo "transfer 2 $&x2 release2 512e-15" >> noise_table.txt
+echo "transfer 3 $&x3 release3 512e-15" >> noise_table.txt
+echo "transfer 4 $&x4 release4 67.28e-15" >> noise_table.txt
+echo "comparator 1e-3" >> noise_table.txt
+
+* Weight the column noise by stage 1's sampling
+* The gates follow the column from their hold opening, and each transfer source follows the running
+* mean of its gate from its Ct reset opening to the freeze at half-tick 7, so the column's value at
+* the hold opening drops out. The output keeps what arrives after its release at half-tick 1. This
+* running-mean weighting is an estimate of the real stage.
 setplot noise1
-let window = 7 * t_half
-let released = t_half
+let window = $window_value
+let released = $released_value
 let kept = (window - released) / window
 let omega = 2 * pi * frequency
 let xw = omega * window
@@ -174,7 +417,8 @@ let total_sq = mean((total_psd[1,points - 1] + total_psd[0,points - 2]) / 2 * df
 let sink_sq = mean((sink_psd[1,points - 1] + sink_psd[0,points - 2]) / 2 * df) * (points - 1)
 let pixel_sq = mean((pixel_psd[1,points - 1] + pixel_psd[0,points - 2]) / 2 * df) * (points - 1)
 let reset_sq = mean((reset_psd[1,points - 1] + reset_psd[0,points - 2]) / 2 * df) * (points - 1)
-* the rest is mostly the bias generator, whose noise reaches both columns alike
+
+* take the rest as the bias generator, whose noise reaches both columns alike
 let rest_sq = total_sq - sink_sq - pixel_sq - reset_sq
 let rest_sq = (rest_sq + abs(rest_sq)) / 2
 let noise_sink_uv = sqrt(sink_sq) * 1e6
@@ -183,227 +427,146 @@ let noise_bias_uv = sqrt(rest_sq) * 1e6
 echo "noise_sink_uv = $&noise_sink_uv"
 echo "noise_pixel_uv = $&noise_pixel_uv"
 echo "noise_bias_uv = $&noise_bias_uv"
-set sink_value = $&noise_sink_uv
-set pixel_value = $&noise_pixel_uv
-set bias_value = $&noise_bias_uv
-
-* find the switch instants in the first conversions
-* KLU is switched on only now, because it breaks .noise. It is about 30% faster on this deck.
-option klu
-echo "noise: switch instants"
-save v(xcolumn.inhold) v(xcolumn.hold1) v(xcolumn.reset1) v(xcolumn.release1) v(xcolumn.hold2)
-+ v(xcolumn.release2) v(xcolumn.release3) v(xcolumn.release4) v(xcolumn.freeze1) v(kelvin)
-let t_probe = t_first + t_period + 80n
-tran 2n $&t_probe
-let kelvin_k = v(kelvin)[0]
-let half_level = supply / 2
-let start0 = t_first
-let start1 = t_first + t_period
-let from_release = t_first + t_half - 5n
-let from_gate2 = t_first + 7 * t_half
-let from_release2 = t_first + 8 * t_half - 5n
-let from_release3 = t_first + 11 * t_half - 5n
-let from_release4 = t_first + 14 * t_half - 5n
-meas tran input_open when v(xcolumn.inhold)=$&half_level fall=1 from=$&start1
-meas tran gate1_open when v(xcolumn.hold1)=$&half_level fall=1 from=$&start1
-meas tran reset1_open when v(xcolumn.reset1)=$&half_level fall=1 from=$&start1
-meas tran release1_open when v(xcolumn.release1)=$&half_level rise=1 from=$&from_release
-meas tran freeze1_shut when v(xcolumn.freeze1)=$&half_level rise=1 from=$&from_gate2
-meas tran gate2_open when v(xcolumn.hold2)=$&half_level fall=1 from=$&from_gate2
-meas tran release2_open when v(xcolumn.release2)=$&half_level rise=1 from=$&from_release2
-meas tran release3_open when v(xcolumn.release3)=$&half_level rise=1 from=$&from_release3
-meas tran release4_open when v(xcolumn.release4)=$&half_level rise=1 from=$&from_release4
-
-* inject 1.5 ns after each switch has passed mid-rail
-let at_input = input_open - start1 + 1.5n
-let at_gate1 = gate1_open - start1 + 1.5n
-let at_reset1 = reset1_open - start1 + 1.5n
-let at_release1 = release1_open - start0 + 1.5n
-let at_gate2 = gate2_open - start0 + 1.5n
-let at_release2 = release2_open - start0 + 1.5n
-let at_release3 = release3_open - start0 + 1.5n
-let at_release4 = release4_open - start0 + 1.5n
-if reset1_open - gate1_open lt 3n
-  echo "noise: the stage 1 gate holds open less than 3 ns before the Ct resets"
-end
-alterparam at_input = $&at_input
-alterparam at_gate1 = $&at_gate1
-alterparam at_reset1 = $&at_reset1
-alterparam at_release1 = $&at_release1
-alterparam at_gate2 = $&at_gate2
-alterparam at_release2 = $&at_release2
-alterparam at_release3 = $&at_release3
-alterparam at_release4 = $&at_release4
-let reset_delay = reset1_open - start1
-let x1 = (release1_open - start0 - reset_delay) / (freeze1_shut - start0 - reset_delay)
-set kelvin_value = $&kelvin_k
-set reset_delay_value = $&reset_delay
-set x1_value = $&x1
-set at_values = ( $&at_input $&at_gate1 $&at_reset1 $&at_release1 $&at_gate1 $&at_gate2 $&at_release2 $&at_release3 $&at_release4 )
+echo "continuous sink $&noise_sink_uv" >> noise_table.txt
+echo "continuous pixel $&noise_pixel_uv" >> noise_table.txt
+echo "continuous bias $&noise_bias_uv" >> noise_table.txt
 reset
 
-* run the test charges
-echo "noise: running 18 conversions with test charges"
-save v(col) v(colref) v(vpre) v(xcolumn.strobe) v(xcolumn.inp)
+* Run the test charges
+* The reset drops the save list, so it is given again.
+echo "noise: running $&conversion_count conversions with test charges"
+save v(col) v(colref) v(xcolumn.inp) v(xcolumn.inn)
 + v(xcolumn.xstrip.xcascade.s1p) v(xcolumn.xstrip.xcascade.s1n)
-+ v(xcolumn.xstrip.xcascade.s2p) v(xcolumn.xstrip.xcascade.s3p)
++ v(xcolumn.xstrip.xcascade.s2p) v(xcolumn.xstrip.xcascade.s2n)
++ v(xcolumn.xstrip.xcascade.s3p) v(xcolumn.xstrip.xcascade.s3n)
 + v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
 + v(xcolumn.xstrip.xcascade.xstage1.gnp) v(xcolumn.xstrip.xcascade.xstage1.gpp)
-+ v(xcolumn.xstrip.xcascade.xstage1.snp) v(xcolumn.xstrip.xcascade.xstage2.gnp)
-tran 2n $&t_stop
++ v(xcolumn.xstrip.xcascade.xstage1.snp) v(xcolumn.xstrip.xcascade.xstage1.spp)
++ v(xcolumn.xstrip.xcascade.xstage2.gnp) v(xcolumn.xstrip.xcascade.xstage2.gpp)
+tran 50n $&t_stop
+rusage space
+let timepoints = $probe_value + length(time)
+echo "timepoints = $&timepoints"
+echo "conversions = $&conversion_count"
 
-* resample on the 2 ns grid
+* Read each conversion at exact instants
+* Each stage output is read 4 ns before the next stage's short, or at the strobe for stage 4, and the
+* column and input before and after the pixel step's window.
 echo "noise: measuring"
+let strobe_delay = $strobe_value
 let column_wave = v(colref) - v(col)
+let input_wave = v(xcolumn.inn) - v(xcolumn.inp)
+let d1_wave = v(xcolumn.xstrip.xcascade.s1p) - v(xcolumn.xstrip.xcascade.s1n)
+let d2_wave = v(xcolumn.xstrip.xcascade.s2p) - v(xcolumn.xstrip.xcascade.s2n)
+let d3_wave = v(xcolumn.xstrip.xcascade.s3p) - v(xcolumn.xstrip.xcascade.s3n)
 let d4_wave = v(xcolumn.xstrip.outp) - v(xcolumn.xstrip.outn)
-let input_wave = v(xcolumn.inp)
-let gate1_wave = v(xcolumn.xstrip.xcascade.xstage1.gnp)
-let gate1p_wave = v(xcolumn.xstrip.xcascade.xstage1.gpp)
-let reset1_wave = v(xcolumn.xstrip.xcascade.xstage1.snp)
-let release1_wave = v(xcolumn.xstrip.xcascade.s1p)
-let gate2_wave = v(xcolumn.xstrip.xcascade.xstage2.gnp)
-let release2_wave = v(xcolumn.xstrip.xcascade.s2p)
-let release3_wave = v(xcolumn.xstrip.xcascade.s3p)
-let release4_wave = v(xcolumn.xstrip.outp)
-let strobe_wave = v(xcolumn.strobe)
-linearize column_wave d4_wave input_wave gate1_wave gate1p_wave reset1_wave release1_wave
-+ gate2_wave release2_wave release3_wave release4_wave strobe_wave
-let grid = 2n
-
-* read the comparator input at each strobe
-let threshold = supply / 10
-let strobe_from = t_first + 5 * t_period - 10n
-meas tran strobe_time when strobe_wave=$&threshold rise=1 from=$&strobe_from
-let strobe_delay = strobe_time - t_first - 5 * t_period
-let count = 18
-let d4 = vector(count) * 0
-let conversion = 5
-while conversion lt count
-  let sample = floor((t_first + (conversion + 1) * t_period + strobe_delay) / grid)
-  let d4[conversion] = d4_wave[sample]
+let conversion = first_reference
+while conversion le signal_conversion
+  let start = t_first + conversion * t_period
+  let t_d1 = start + 8 * t_half - 4n
+  let t_d2 = start + 11 * t_half - 4n
+  let t_d3 = start + 14 * t_half - 4n
+  let t_d4 = start + t_period + strobe_delay
+  let t_before = start + 100n
+  let t_after = start + 7 * t_half - 10n
+  let d1 = 1e99
+  let d2 = 1e99
+  let d3 = 1e99
+  let d4 = 1e99
+  let column_before = 1e99
+  let column_after = 1e99
+  let input_before = 1e99
+  let input_after = 1e99
+  meas tran d1 find d1_wave at=$&t_d1
+  meas tran d2 find d2_wave at=$&t_d2
+  meas tran d3 find d3_wave at=$&t_d3
+  meas tran d4 find d4_wave at=$&t_d4
+  meas tran column_before find column_wave at=$&t_before
+  meas tran column_after find column_wave at=$&t_after
+  meas tran input_before find input_wave at=$&t_before
+  meas tran input_after find input_wave at=$&t_after
+  echo "conversion $&conversion $&d1 $&d2 $&d3 $&d4 $&column_before $&column_after $&input_before $&input_after" >> noise_table.txt
   let conversion = conversion + 1
 end
-* take the reference of each conversion on the line between conversions 5 and 17
-let reference = d4[5] + (d4[17] - d4[5]) * (vector(count) - 5) / 12
-let reference_drift_uv = abs(d4[17] - d4[5]) * 1e6
-echo "reference_drift_uv = $&reference_drift_uv"
+echo "reference $&first_reference" >> noise_table.txt
+echo "reference $&last_reference" >> noise_table.txt
+echo "signal $&signal_conversion" >> noise_table.txt
+echo "vpre $&vpre_conversion 1e-3 100e-12" >> noise_table.txt
 
-* column gain in this run
-let start = t_first + 16 * t_period
-let before = floor((start + 100n) / grid + 0.5)
-let after = floor((start + 7 * t_half - 10n) / grid + 0.5)
-let reference_before = floor((start + t_period + 100n) / grid + 0.5)
-let reference_after = floor((start + t_period + 7 * t_half - 10n) / grid + 0.5)
-let column_step = column_wave[after] - column_wave[before] - column_wave[reference_after] + column_wave[reference_before]
-let gain_vv = (d4[16] - reference[16]) / column_step
-echo "gain_vv = $&gain_vv"
-
-* refer each test charge to the column
-* A switch that opens on capacitance C leaves charge noise sqrt(kT C) on it. C is the test charge over
-* the node's jump across the pulse, less the reference conversion's change over the same interval.
-* The n side has its own switch, so each term is sqrt(2) times the p-side one.
-let kt = 1.380649e-23 * $kelvin_value
-let sampled = vector(9) * 0
-let per_charge = vector(9) * 0
-let instants = vector(9) * 0
-let charges = vector(9) * 0
-let capacitances = vector(9) * 0
+* Read each test node across its pulse, in its own conversion and in both references
+* The n side has its own switch, so each term stands for two.
+let instants = vector(11)
 let term = 0
-foreach instant $at_values
+foreach instant $instant_values
   let instants[term] = $instant
   let term = term + 1
 end
+let conversions = vector(11)
+let charges = vector(11)
+let stages = vector(11) * 0 + 1
+let conversions[0] = c_input
 let charges[0] = q_input
+let conversions[1] = c_gate1n
 let charges[1] = q_gate1
-let charges[2] = q_reset1
-let charges[3] = q_release1
-let charges[4] = q_gate1
-let charges[5] = q_gate2
-let charges[6] = q_release2
-let charges[7] = q_release3
-let charges[8] = q_release4
+let conversions[2] = c_gate1p
+let charges[2] = q_gate1
+let conversions[3] = c_reset1n
+let charges[3] = q_reset1
+let conversions[4] = c_reset1p
+let charges[4] = q_reset1
+let conversions[5] = c_release1
+let charges[5] = q_release1
+let conversions[6] = c_gate2n
+let charges[6] = q_gate2
+let stages[6] = 2
+let conversions[7] = c_gate2p
+let charges[7] = q_gate2
+let stages[7] = 2
+let conversions[8] = c_release2
+let charges[8] = q_release2
+let stages[8] = 2
+let conversions[9] = c_release3
+let charges[9] = q_release3
+let stages[9] = 3
+let conversions[10] = c_release4
+let charges[10] = q_release4
+let stages[10] = 4
+set names = ( input gate1n gate1p reset1n reset1p release1 gate2n gate2p release2 release3 release4 )
 let term = 0
-foreach node input_wave gate1_wave reset1_wave release1_wave gate1p_wave gate2_wave release2_wave release3_wave release4_wave
-  let conversion = term + 6
-  let before = floor((t_first + conversion * t_period + instants[term] - 1n) / grid + 0.5)
-  let after = floor((t_first + conversion * t_period + instants[term] + 3n) / grid + 0.5)
-  let reference_before = floor((t_first + 5 * t_period + instants[term] - 1n) / grid + 0.5)
-  let reference_after = floor((t_first + 5 * t_period + instants[term] + 3n) / grid + 0.5)
-  let wave = $node
-  let jump = wave[after] - wave[before] - wave[reference_after] + wave[reference_before]
-  let capacitance = abs(charges[term] / jump)
-  let capacitances[term] = capacitance
-  let per_charge[term] = (d4[conversion] - reference[conversion]) / charges[term]
-  let sampled[term] = sqrt(2 * kt * capacitance) * abs(per_charge[term]) / gain_vv
-  let capacitance_ff = capacitance * 1e15
-  echo "noise: $node node $&capacitance_ff fF"
+foreach node xcolumn.inp xcolumn.xstrip.xcascade.xstage1.gnp xcolumn.xstrip.xcascade.xstage1.gpp
++ xcolumn.xstrip.xcascade.xstage1.snp xcolumn.xstrip.xcascade.xstage1.spp xcolumn.xstrip.xcascade.s1p
++ xcolumn.xstrip.xcascade.xstage2.gnp xcolumn.xstrip.xcascade.xstage2.gpp xcolumn.xstrip.xcascade.s2p
++ xcolumn.xstrip.xcascade.s3p xcolumn.xstrip.outp
+  let t_test = t_first + conversions[term] * t_period + instants[term]
+  let t_first_reference = t_first + first_reference * t_period + instants[term]
+  let t_last_reference = t_first + last_reference * t_period + instants[term]
+  let t_test_end = t_test + pulse_width + read_after
+  let t_first_reference_end = t_first_reference + pulse_width + read_after
+  let t_last_reference_end = t_last_reference + pulse_width + read_after
+  let test_before = 1e99
+  let test_after = 1e99
+  let first_before = 1e99
+  let first_after = 1e99
+  let last_before = 1e99
+  let last_after = 1e99
+  meas tran test_before find v($node) at=$&t_test
+  meas tran test_after find v($node) at=$&t_test_end
+  meas tran first_before find v($node) at=$&t_first_reference
+  meas tran first_after find v($node) at=$&t_first_reference_end
+  meas tran last_before find v($node) at=$&t_last_reference
+  meas tran last_after find v($node) at=$&t_last_reference_end
+  let jump = test_after - test_before
+  let first_jump = first_after - first_before
+  let last_jump = last_after - last_before
+  let index = conversions[term]
+  let charge = charges[term]
+  let stage = stages[term]
+  let position = term + 1
+  set name = $names[$&position]
+  echo "charge $name $&index $&stage 2 $&charge $&jump $&first_jump $&last_jump" >> noise_table.txt
   let term = term + 1
 end
-let noise_input_hold_uv = sampled[0] * 1e6
-let noise_gate_holds1_uv = sqrt(sampled[1]^2 + sampled[4]^2) * 1e6
-let noise_reset1_uv = sampled[2] * 1e6
-let noise_release1_uv = sampled[3] * 1e6
-let noise_gate_holds2_uv = sampled[5] * 1e6
-let noise_release2_uv = sampled[6] * 1e6
-let noise_release3_uv = sampled[7] * 1e6
-let noise_release4_uv = sampled[8] * 1e6
-echo "noise_input_hold_uv = $&noise_input_hold_uv"
-echo "noise_gate_holds1_uv = $&noise_gate_holds1_uv"
-echo "noise_reset1_uv = $&noise_reset1_uv"
-echo "noise_release1_uv = $&noise_release1_uv"
-echo "noise_gate_holds2_uv = $&noise_gate_holds2_uv"
-echo "noise_release2_uv = $&noise_release2_uv"
-echo "noise_release3_uv = $&noise_release3_uv"
-echo "noise_release4_uv = $&noise_release4_uv"
-
-* Vpre sampled by the input holds and the output releases
-* A 1 mV step of the Vpre source at the start of conversion 15 stands in for its slow noise, whose
-* rms is taken as kT/C of the bench's 100 pF decoupling.
-let vpre_per_volt = (d4[15] - reference[15]) / 1m
-let noise_vpre_uv = sqrt(kt / 100p) * abs(vpre_per_volt) / gain_vv * 1e6
-echo "noise_vpre_uv = $&noise_vpre_uv"
-
-* Transfer noise of the stages
-* This is an estimate. A transfer device charging Ct in subthreshold has shot noise whose effect
-* decays as t'/t after an instant t' (counted from the Ct reset), so the charge left at the output
-* has variance kT Ct ((1 - x^2) + (1 - x)^2) with x the release instant over the freeze instant.
-* Two devices a side and two sides give four such charges, referred to the column by the charge
-* test on each stage's output. Ct is the drawn MIM of each stage (stage 1 from its charge test).
-let reset_delay = $reset_delay_value
-let x1 = $x1_value
-let xk = (t_half - reset_delay) / (3 * t_half - reset_delay)
-let spread1 = (1 - x1^2) + (1 - x1)^2
-let spreadk = (1 - xk^2) + (1 - xk)^2
-let ct1 = capacitances[2]
-let ct2 = 2f * 16 * 16
-let ct4 = 2f * 5.8 * 5.8
-let noise_transfer1_uv = sqrt(4 * kt * ct1 * spread1) * abs(per_charge[3]) / gain_vv * 1e6
-let transfer2_sq = 4 * kt * ct2 * spreadk * per_charge[6]^2
-let transfer3_sq = 4 * kt * ct2 * spreadk * per_charge[7]^2
-let transfer4_sq = 4 * kt * ct4 * spreadk * per_charge[8]^2
-let noise_transfer234_uv = sqrt(transfer2_sq + transfer3_sq + transfer4_sq) / gain_vv * 1e6
-echo "noise_transfer1_uv = $&noise_transfer1_uv"
-echo "noise_transfer234_uv = $&noise_transfer234_uv"
-
-* Comparator
-* This is an estimate: 1 mV rms at its input, more than a latch with 24 um input devices shows,
-* divided by the column gain.
-let noise_comparator_uv = 1m / gain_vv * 1e6
-echo "noise_comparator_uv = $&noise_comparator_uv"
-
-* Total
-* The pixel is the signal source, so its follower and select noise is printed but left out of noise_uv.
-let noise_sink_uv = $sink_value
-let noise_pixel_uv = $pixel_value
-let noise_bias_uv = $bias_value
-let total_sq = noise_sink_uv^2 + noise_bias_uv^2 + noise_vpre_uv^2
-+ + noise_input_hold_uv^2 + noise_gate_holds1_uv^2 + noise_reset1_uv^2 + noise_release1_uv^2
-+ + noise_gate_holds2_uv^2 + noise_release2_uv^2 + noise_release3_uv^2 + noise_release4_uv^2
-+ + noise_transfer1_uv^2 + noise_transfer234_uv^2 + noise_comparator_uv^2
-let noise_uv = sqrt(total_sq)
-let noise_with_pixel_uv = sqrt(total_sq + noise_pixel_uv^2)
-echo "noise_with_pixel_uv = $&noise_with_pixel_uv"
-echo "noise_uv = $&noise_uv"
+echo "noise: table written"
 .endc
 
 .end
