@@ -72,6 +72,14 @@ Stage 2 gain lost to a larger stage 3 Cc
    Raising stage 3's Cc to keep its gate division loaded stage 2's outputs and cut stage 2's gain from 3.9
    to 2.5. Cc stays at 62 fF in stages 2 to 4.
 
+Stage 1 transfer compressed near balance at ss_cold
+   With the sizes of commit f35e817, 5 of 30 mismatch samples at ss_cold gave no offset, because the
+   offset bench's last two conversions showed a gain of 33 to 87 V/V (and 1762 V/V in one sample) instead
+   of about 220 V/V. In sample 15 stage 1's output moved 4.6 mV per mV of input between 0 and 330 uV, but
+   only 1.3 mV per mV between 330 and 410 uV, and a step of 690 uV gave the same output whether the
+   conversion before it had a step or not, so this is a nonlinearity and not a memory. It is not fixed
+   yet. The decisions place these trips within about 0.8 mV of zero.
+
 Comparator, drivers and trim
 ----------------------------
 
@@ -140,6 +148,11 @@ Column bench far beyond its CPU budget
    for each timepoint with 480 MOS devices. A maximum step of 2 ns added about 60 timepoints to every idle
    half-tick. The bench now lets the step grow to 50 ns between events and uses the KLU solver, which gave
    the same cascade figures to five digits. Slower driver edges did not reduce the timepoints.
+
+Noise bench with the revised phases
+   On this branch the noise bench stops before its figure, because it looks for the openings of stage 1's
+   input and gate holds after half-tick 0, and the revised phases open them at half-tick 12 of the
+   conversion before. The bench must take those instants from the earlier conversion.
 
 Mismatch samples from a hand-written deck
    A deck run with ngspice outside signoff drew different mismatch values for the same seed, and at ss
