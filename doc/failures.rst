@@ -72,13 +72,15 @@ Stage 2 gain lost to a larger stage 3 Cc
    Raising stage 3's Cc to keep its gate division loaded stage 2's outputs and cut stage 2's gain from 3.9
    to 2.5. Cc stays at 62 fF in stages 2 to 4.
 
-Stage 1 transfer compressed near balance at ss_cold
+Offset samples without a value at ss_cold
    With the sizes of commit f35e817, 5 of 30 mismatch samples at ss_cold gave no offset, because the
    offset bench's last two conversions showed a gain of 33 to 87 V/V (and 1762 V/V in one sample) instead
-   of about 220 V/V. In sample 15 stage 1's output moved 4.6 mV per mV of input between 0 and 330 uV, but
-   only 1.3 mV per mV between 330 and 410 uV, and a step of 690 uV gave the same output whether the
-   conversion before it had a step or not, so this is a nonlinearity and not a memory. It is not fixed
-   yet. The decisions place these trips within about 0.8 mV of zero.
+   of about 220 V/V. A step of 690 uV gave the same comparator input whether the conversion before it had
+   a step or not, so the conversions keep no memory of each other. vbp is still settling instead. At
+   ss_cold it rises by 17, 8, 5 and 3 mV in the first conversions of the bench, which moves the PMOS tails
+   by about 0.35 mV a conversion and the comparator input of sample 15 by about 5 mV a conversion at zero
+   step. A replica of 8/1 or 2/0.5 instead of 4/1 did not change the creep. It is not fixed yet. The
+   decisions bound three of these trips on one side only (above 690 and 519 uV, below -709 uV).
 
 Comparator, drivers and trim
 ----------------------------
