@@ -72,6 +72,16 @@ Stage 2 gain lost to a larger stage 3 Cc
    Raising stage 3's Cc to keep its gate division loaded stage 2's outputs and cut stage 2's gain from 3.9
    to 2.5. Cc stays at 62 fF in stages 2 to 4.
 
+Offset samples without a value at ss_cold
+   With the sizes of commit f35e817, 5 of 30 mismatch samples at ss_cold gave no offset, because the
+   offset bench's last two conversions showed a gain of 33 to 87 V/V (and 1762 V/V in one sample) instead
+   of about 220 V/V. A step of 690 uV gave the same comparator input whether the conversion before it had
+   a step or not, so the conversions keep no memory of each other. vbp is still settling instead. At
+   ss_cold it rises by 17, 8, 5 and 3 mV in the first conversions of the bench, which moves the PMOS tails
+   by about 0.35 mV a conversion and the comparator input of sample 15 by about 5 mV a conversion at zero
+   step. A replica of 8/1 or 2/0.5 instead of 4/1 did not change the creep. It is not fixed yet. The
+   decisions bound three of these trips on one side only (above 690 and 519 uV, below -709 uV).
+
 Comparator, drivers and trim
 ----------------------------
 
@@ -140,6 +150,11 @@ Column bench far beyond its CPU budget
    for each timepoint with 480 MOS devices. A maximum step of 2 ns added about 60 timepoints to every idle
    half-tick. The bench now lets the step grow to 50 ns between events and uses the KLU solver, which gave
    the same cascade figures to five digits. Slower driver edges did not reduce the timepoints.
+
+Noise bench with the revised phases
+   On this branch the noise bench stops before its figure, because it looks for the openings of stage 1's
+   input and gate holds after half-tick 0, and the revised phases open them at half-tick 12 of the
+   conversion before. The bench must take those instants from the earlier conversion.
 
 Mismatch samples from a hand-written deck
    A deck run with ngspice outside signoff drew different mismatch values for the same seed, and at ss
