@@ -4,7 +4,10 @@ Design review
 The plan of the Lodix column was reviewed before design work started, by reading and by hand
 calculation against the specification and its locked limits. The first plan, a simultaneous
 four-stage cascade clocked at 8 MHz, failed on the cases below and was changed. A second reading of
-the revised plan added cases 11 to 13. Each row gives the failing case, its severity, the fix, and
+the revised plan added cases 11 to 13. The first transistor cut was then reviewed with its netlists
+and recorded runs (cases 14 to 21), and the plan revised for it was reviewed again (cases 22 to 26).
+Cases 27 to 29 were read off the first cut's waveforms and runs. Each row gives the failing case, its
+severity, the fix, and
 the test or run that covers it now. A bench named here runs under ``signoff sim signoff/lodix.toml
 BENCH`` and, at every corner, under ``signoff run``. Where the covering test is not built yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -128,3 +131,130 @@ row says so and the item stands in ``signoff/pending``.
        column.
      - startup bench for the bias; a column calibration from a supply ramp is not built yet and
        stands in ``signoff/pending``
+   * - 14
+     - Stage 1 is not in subthreshold at release. Its Ct resets opened about 44 ns into half-tick 0
+       and it was released at half-tick 1, so it precharged for about 83 ns and an error present when
+       the resets opened reached the output as u = 0.25 to 0.65 of a signal step. With the kit's
+       threshold spread this gave several millivolts of untrimmed offset.
+     - serious
+     - Stage 1 is reset at half-tick 11 with its inputs held at vpre and precharges from half-tick 12
+       until its release at half-tick 1, about 600 ns. The sequencer holds the count at 11 in reset, so
+       the first conversion runs the whole sequence.
+     - offset bench, 30 samples at every corner (offsets in the run named in README); open in
+       ``signoff/pending``
+   * - 15
+     - Stages 2 to 4 precharge for one half-tick with devices of W/L 0.84, so an unstored threshold of
+       about 9 mV at stage 2's input adds about 0.7 mV at the column.
+     - serious
+     - Wider transfer devices with short channels, sized at ss_cold. Stages 2 and 3 have NMOS and PMOS
+       of 4/0.35 and 2/0.35 (W/L near 11 in stage 2). L = 0.35 rather than 0.15 to 0.18, because at -40
+       C a short NMOS has a threshold about 100 mV above the vbn replica and starts weakly, and a short
+       PMOS loses the gain to drain-induced barrier lowering.
+     - offset bench; gain bench prints each stage's gain
+   * - 16
+     - The tails are never stored, and a side-to-side mismatch of the subthreshold slope scales each
+       device's tail into a differential offset.
+     - serious
+     - Larger transfer devices and a longer stage 1 precharge relative to its window. Stage 1 has 5/0.35
+       NMOS and 10/0.35 PMOS with a 1.5 pF Ct, and a 5 um pad raises its gain to about 4.7, which
+       divides what the later stages add.
+     - offset bench sigma at every corner, printed by signoff as the stretch row offset_spread
+   * - 17
+     - Closing the gate holds kicks VBN and VBP just before the holds sample them, which lengthens the
+       devices' approach to subthreshold and couples each stage to the others' history.
+     - moderate
+     - Not fixed yet. The gates are still parked at the rails, so the kick remains. The holds now close
+       for about 7 ns at tt, which the gates need to settle. At ss_cold vbp still creeps by 17, 8, 5 and
+       3 mV over the first conversions after the bench starts.
+     - gain bench, VBN and VBP at each hold opening: not printed yet; open
+   * - 18
+     - The noise bench referred each test charge through a capacitance taken from a voltage jump on a
+       2 ns grid and through the gain of a step at half-tick 1, so an unstored gate read 1.0 to 1.3
+       times an input step, which no gate can reach.
+     - serious
+     - The noise bench takes each switch's capacitance from the node's jump read at exact instants
+       against two reference conversions, and refers each test charge through the gain of the pixel
+       step. It prints the NMOS and PMOS gate terms of stage 1 apart, with each gate's response per volt
+       against that of the pixel step, which must stay below the 0.55 that an unstored gate could reach.
+       The arithmetic is in ``scripts/noise_figures.py``. A step at the input made at the switch's own
+       instant is not used as the divisor, because it is stored as the switch's charge is and would
+       cancel the storage that the term must show.
+     - noise bench; ``tests/test_noise_figures.py``, including a known-answer deck in ``tests/cases/``
+   * - 19
+     - The column bench took 99 minutes a corner, and CI took 100 minutes and about 500 CPU-minutes,
+       against a 200 CPU-minute budget. Most timepoints went to about 30 RC ramps a conversion in the
+       switch drivers.
+     - serious
+     - The drivers order their events with skewed inverters and short series-PMOS ramps instead of
+       res_high_po RC ramps. The trim has one switch pair and one capacitor per bit and side. The column
+       bench interpolates the trip from three steps instead of a staircase, so it runs 63 conversions
+       instead of 84. reltol is 1e-4, chosen by measurement (``make reltol``).
+     - every bench prints its timepoints, conversions and memory; README's cost table
+   * - 20
+     - At ss, 1.62 V and -40 C the NMOS half of stage 1's output release switch barely conducts while
+       it must hold the output against the precharge current, so the output dips 50 to 100 mV.
+     - moderate
+     - The stage 2 and 3 release switches are 4 um wide and hold the outputs within 10 mV of vpre at
+       release at ss_cold. The stage 1 switches stay 8 um wide.
+     - gain bench at ss_cold
+   * - 21
+     - The trim LSB through the pixel path is 117.8 uV at ss_cold, because the column settles with a
+       time constant near 80 ns while the trim step is delayed by about 25 ns.
+     - moderate
+     - Not fixed yet. The trim step still rises about 25 ns after step_in at tt (35 ns at ss_cold)
+       through a series-PMOS ramp.
+     - the project's own row trim_lsb on the gain bench; open at ss_cold in ``signoff/pending``
+   * - 22
+     - A precharge of about 600 ns raises x = tp/Tf of stage 1 from 0.10 to 0.45, which raises its
+       transfer noise and lowers its transfer fraction, so the noise stays near 136 uV at tt even with
+       the gate holds stored.
+     - serious
+     - Not fixed yet. Stage 1 now has a 1.5 pF Ct, which stores its thresholds sooner but raises its
+       transfer noise, and x is about 0.44.
+     - noise bench terms at tt and ff_hot
+   * - 23
+     - A u of 0.1 does not fit a 0.5 mV offset budget at the first cut's device areas.
+     - serious
+     - As cases 15 and 16. The measured samples now lie within about 0.7 mV at every corner.
+     - offset bench sigma at every corner
+   * - 24
+     - Closing the holds a few nanoseconds before they open samples the VBN and VBP kick almost whole,
+       which at ss_cold lengthens the stage 1 NMOS's approach to subthreshold about 3.7 times and drops
+       the gain toward 96 V/V.
+     - serious
+     - Not fixed yet, as case 17. The cascade gain at ss_cold is above 200 V/V with the present sizes.
+     - gain bench at every corner
+   * - 25
+     - At ss_cold a W/L near 10 does not bring stages 2 to 4 into subthreshold within their half-tick.
+     - serious
+     - As case 15, sized at ss_cold with L = 0.35.
+     - gain bench at ss_cold
+   * - 26
+     - A 10-minute column bench had no mechanism behind it: at reltol 1e-4 the first cut would still
+       take about 41 minutes for 76 conversions.
+     - serious
+     - As case 19, with the column bench budgeted at 20 minutes at the slowest corner and CI at 200
+       CPU-minutes.
+     - README's cost table
+   * - 27
+     - When stage 1's holds close, VBN falls from 0.69 to 0.64 V and VBP rises from 0.735 to 0.80 V,
+       and the holds open about 27 ns later at those levels (cases 17 and 24, seen in waveforms).
+     - serious
+     - As cases 17 and 24.
+     - gain bench, VBN and VBP at each hold opening
+   * - 28
+     - The NMOS and PMOS tails do not balance. Over stage 1's window its outputs drift up by about
+       120 mV in common mode, and any side-to-side mismatch of that net tail becomes offset.
+     - serious
+     - Measured in a diagnostic deck, not changed: at tt each stage's outputs drift 40 to 70 mV over its
+       window and the two sides' tails agree within a few tenths of a millivolt, so the drift was not
+       the cause of the offset. The gain bench does not print the drift yet.
+     - gain bench, each stage's common-mode drift
+   * - 29
+     - The column bench's ``reset`` dropped its ``save`` list, so its second transient kept every node,
+       and a column run reached 6.7 GB.
+     - serious
+     - The column bench no longer resets: it measures the pixel's injection while the logic is held in
+       reset, sets the step scale and resumes the same transient. Benches that reset save again after
+       it.
+     - every bench prints its memory; README's cost table

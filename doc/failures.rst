@@ -286,3 +286,11 @@ Gate hold too short to settle
    late reset (142.6 V/V with the early one), because the gates had not reached VBN and VBP when the holds
    opened. The hold's pull-up is now 0.42/9.75, and the holds close for 6.9, 10.3 and 5.2 ns at tt,
    ss_cold and ff_hot. The cascade gain is 210.5 V/V at tt and 169.6 V/V at ss_cold in the gain bench.
+
+Short gate hold stored the bias kick
+   With the gate holds closed for only about 7 ns, the sized cascade's untrimmed offset at ff_hot reached
+   several millivolts, and 20 of 30 samples gave no linear trip, where the first cut's drivers, whose
+   holds closed for about 25 ns, left every sample within 0.7 mV. The holds sampled VBN and VBP at the
+   peak of their kick, and the two sides' holds sampled it differently. Two series 0.42/9.75 PMOS now end
+   the hold at 31, 40 and 25 ns at tt, ss_cold and ff_hot, and a 0.42/4 inverter input on the reset ramp
+   opens the Ct resets at 43, 63 and 34 ns. Eight ff_hot samples then lay within -0.46 to +0.64 mV.

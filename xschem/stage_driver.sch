@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 240 400 2 0 {name=l38 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 280 430 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {L 1.5 closes the hold after the freeze opens} 300 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MC2p
+C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MC2p[1:0]
 L=9.75
 W=0.42
 nf=1
@@ -223,11 +223,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=vdd,hold_x2}
 C {devices/lab_pin.sym} 500 400 2 0 {name=l42 sig_type=std_logic lab=pre_b}
-C {devices/lab_pin.sym} 540 430 0 0 {name=l43 sig_type=std_logic lab=pre_late}
+C {devices/lab_pin.sym} 540 430 0 0 {name=l43 sig_type=std_logic lab=hold_x2,pre_late}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {L 9.75 sets the hold time, about 7 ns at tt} 560 440 0 0 0.2 0.2 {}
+T {Two L 9.75 in series set the hold time, about 15 ns at tt} 560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MC2n
 L=0.25
 W=0.42
@@ -265,7 +265,7 @@ C {devices/lab_pin.sym} 1020 400 2 0 {name=l50 sig_type=std_logic lab=reset_ramp
 C {devices/lab_pin.sym} 1060 430 0 0 {name=l51 sig_type=std_logic lab=pre_later_b}
 C {devices/lab_pin.sym} 1060 400 0 0 {name=l52 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MC3n
-L=2
+L=4
 W=0.42
 nf=1
 mult=1
