@@ -95,7 +95,7 @@ crossings: all
 	grep -H -E '^[a-z_]+ [a-z_]+: ' $(CROSSING_RUNS) | cut -c1-400; exit $$status
 
 build/crossings/%.log:
-	bench=$${*%@*}; corner=$${*#*@}; \
+	stem=$*; bench=$${stem%@*}; corner=$${stem#*@}; \
 	echo "crossing run of $$bench at $$corner" > $@; \
 	signoff sim build/crossings/lodix_crossings.toml $$bench --corner $$corner --samples 0 \
 	  --out build/crossings/$$bench@$$corner >> $@ 2>&1 \

@@ -107,26 +107,30 @@ set, code_in is used as it is and the half-LSB unit stays off.
 
 | Half-tick | Event |
 |---|---|
-| 0 | stage 4 frozen, comparator strobed; stage 1 precharged |
+| 0 | stage 4 frozen, comparator strobed |
 | 1 | stage 1 released; the pixel and the trim array step |
-| 6, 7, 8 | stage 2 reset, precharged (stage 1 frozen), released (stage 1 shorted) |
-| 9, 10, 11 | stage 3 reset, precharged (stage 2 frozen), released (stage 2 shorted) |
-| 12 | stage 4 reset, comparator reset |
+| 6, 7, 8 | stage 2 reset, precharged (stage 1 frozen), released (stage 1 shorted); the pixel returns at 8 |
+| 9, 10, 11 | stage 3 reset (the trim returns), precharged (stage 2 frozen), released (stage 2 shorted) |
+| 11 | stage 1 reset with its gates parked at the rails, inputs held at vpre |
+| 12 | stage 1 precharged until its release at half-tick 1; stage 4 reset, comparator reset |
 | 13, 14 | stage 4 precharged (stage 3 frozen), released (stage 3 shorted); the search reads the decision at 14 |
-| 15 | stage 1 reset, inputs held at vpre |
 
-The stage drivers order the events inside a half-tick: a stage's gate holds close about 5 ns after the
-half-tick starts and open at about 30 ns, and its Ct resets open at about 43 ns.
+In reset the sequencer holds the count at half-tick 11, so the first conversion after release runs the
+whole stage 1 precharge. The stage drivers order the events inside a precharge half-tick: the freeze
+opens within 1 ns, the gate holds close about 2 ns after the half-tick starts and open at about 31 ns,
+and the Ct resets open at about 43 ns (tt). The input holds open at the start of half-tick 12, well
+before the gate holds open, so their charge stays on the coupling capacitors. The delays come
+from skewed inverters and two short series-PMOS ramps, with no RC ramp.
 
 ## Sources
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf cells: bias, column_sink, input, trim, cta, comparator, stage_driver, delay_buffer |
+| `xschem/` | leaf cells: bias, column_sink, input, trim, cta, comparator, stage_driver, column_driver |
 | `spice/` | hand-written levels above the leaves: cascade, drivers, strip, column |
 | `rtl/` | column logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the bench models of the pixel and the phases |
-| `scripts/` | netlisting, logic to SPICE and the column bench's figures |
+| `scripts/` | netlisting, logic to SPICE, and the figures of the column and noise benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | the project's own tests |
 | `doc/` | design review table and failure notes |
