@@ -21,38 +21,81 @@ generator feeds the column sinks and the CTA gate hold levels. The logic sequenc
 
 ## Results
 
-Every figure below is from a schematic simulation, made by `signoff run signoff/lodix.toml` in a clean
-clone of commit d490350 (the run of `.ci/run` before this README was written), unless its row names
-another run. No layout is drawn yet, so no figure is extracted.
+Every figure below is from a schematic simulation, made by `signoff run signoff/lodix.toml` on commit
+e75141d, unless its row names another run. No layout is drawn yet, so no figure is extracted. The
+untrimmed offset is taken at code 32 before trim, and every other column figure after calibration.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, correct decisions | 32 of 32 | 32 | | | met |
-| function_corners, correct decisions | 32 of 32 | 32 | not finished in 100 min | 32 | see below |
-| calibration_length, conversions | at most 32 | 28 | not finished | 28 | see below |
-| trip_point, uV after calibration | 350 to 650 | 540.3 (code 36) | not finished | 475.8 (code 36) | see below |
-| cascade_gain, V/V | at least 120 | 232.9 | 184.8 | 229.5 | met |
-| noise, uV rms (estimate) | at most 120 | 239.5 | | 209.7 | open |
-| power, uW | at most 12 | 11.65 | | | met |
-| untrimmed_offset, uV | within +-1900 on 30 samples | 78 of 90 samples beyond the bench's range | | | open |
+| function_typical, function_corners, correct decisions | 32 of 32 | 32 | 32 | 32 | met |
+| calibration_length, conversions | at most 32 | 28 | 28 | 28 | met |
+| trip_point, uV after calibration | 350 to 650 | 485.4 | 527.2 | 437.7 | met |
+| cascade_gain, V/V | at least 120 | 188.6 | 230.3 | 160.8 | met |
+| untrimmed_offset, uV, least and greatest of 30 samples | within +-1900 | -643 to +610 | -1244 to +806, 3 samples without a value | -901 to +636 | open |
+| offset_spread, uV, one sigma (stretch) | at most 400 | 306 | 478 of 27 samples | 389 | open |
+| noise, uV rms (estimate) | at most 120 | 265.9 | | 302.4 | open |
+| power, uW | at most 12 | 11.72 | | | met |
 | bias_startup_time, us | at most 20 | 3.87 | 4.52 | 3.24 | met |
 | bias_startup_current, uA | at least 0.5 | 4.19 | 2.96 | 5.54 | met |
-| code_step, uV (own row) | at most 130 | 63.3 | 75.9 | 69.6 | met |
-| trim_lsb, uV (own row) | 90 to 110 | 108.7 | 117.8 | 98.3 | open |
+| code_step, uV (own row) | at most 130 | 107.3 | 126.6 | 97.4 | met |
+| trim_lsb, uV (own row) | 90 to 110 | 107.8 | 116.95 | 97.8 | open |
+| trip_point_tight, uV (stretch) | 400 to 600 | 485.4 | 527.2 | 437.7 | met |
 | model_trip, logic, flow rows | | not built | | | open |
 
-At ss_cold the column bench was stopped by its 100-minute limit in that run. At tt and ff_hot it took
-99 minutes, so the limit is now 116 minutes. The power figure counts the energy that vdd, the logic's
-supply, vpre and the trim levels deliver. vpre absorbs 0.32 uW net. A bound that credits nothing for
-that absorbed charge gave 11.96 uW in a separate run of the power bench at tt.
+All three calibrations end at code 36. The three ss_cold samples without a value are 15, 20 and 27.
+The offset bench starts cold, and vbp still creeps by 17, 8, 5 and 3 mV over the first conversions at
+ss_cold, so their three conversions do not give a linear pair within 100 to 400 V/V. The power figure
+counts the energy that vdd, the logic's supply, vpre and the trim levels deliver.
 
-Other recorded runs, all schematic at tt:
+Noise terms from the same run, input-referred in uV rms:
+
+| Term | tt | ff_hot |
+|---|---|---|
+| stage 1 transfer (Ct 1.5 pF, x = 0.44) | 237.7 | 271.3 |
+| stages 2 to 4 transfer | 65.1 | 78.7 |
+| stage 2 gate holds | 68.6 | 76.7 |
+| stage 1 output release | 54.4 | 60.1 |
+| column sinks | 40.8 | 39.4 |
+| stage 2 output release | 20.0 | 21.9 |
+| stage 1 gate holds, NMOS and PMOS | 6.1 and 8.0 | 3.0 and 5.2 |
+| all other terms | below 6 | below 7 |
+| total | 265.9 | 302.4 |
+
+The pixel's own noise (177.0 uV at tt) is printed by the bench and left out of the total, because the
+pixel is the signal source.
+
+## Bench cost
+
+From the same run, on 8 cores with other simulations beside it. CPU is ngspice's analysis time, memory
+its program size at the end of the run.
+
+| Bench | Conversions | Accepted timepoints | CPU, s | Memory, MB |
+|---|---|---|---|---|
+| column, each corner | 63 | 138,051 to 145,415 | 1039 to 1044 | 418 |
+| offset, each of 90 samples | 3 | about 4,100 | 32 to 41 on average, at most 49 | 394 |
+| gain, each corner | 19 | about 35,900 | 220 to 226 | 401 |
+| noise, tt and ff_hot | 13 | about 15,300 | 129 to 133 | 546 |
+| power, tt | 2 | 5,098 | 336 | 1644 |
+| startup, each corner | 0 | about 8,070 | 2 | 55 |
+
+The whole run took 115 CPU-minutes and 19.7 minutes of wall time. A column run at tt on a quieter machine, with
+the drivers before their holds were lengthened, took 565 CPU-seconds, so the figures above include the
+slowdown of a full machine. The power bench is over its 1 GB memory budget, because the synthesized logic adds about
+1800 MOS, and stands in `signoff/pending`.
+
+## Other recorded runs
 
 | Run | Figure |
 |---|---|
-| `make reltol`: offset bench at code 32, reltol 1e-5 and 1e-6 | trip point 1.006 uV and 1.005 uV, a move of 0.001 uV |
-| comparator bench at ss_cold (`signoff sim signoff/lodix.toml comparator --corner ss_cold`) | decision 290 ns at vpre - 0.3 V and 0.55 ns at vpre + 0.3 V with 10 mV in, 5 of 5 correct |
-| offset bench at ss_cold, no mismatch, in its earlier four-conversion form | trip point 19.4 uV at code 32 |
+| `make reltol` on commit 76bcd58 (the circuit of e75141d): trip at code 32 and cascade gain, reltol 1e-4 and 1e-5 | tt: trip 0.98 and 0.96 uV, gain 188.62 and 188.72 V/V; ss_cold: trip 5.61 and 5.53 uV, gain 230.33 and 230.56 V/V. The trip moves at most 0.1 uV and the gain 0.1%, within 10 uV and 1%, so the sign-off runs at 1e-4 |
+| `make startup-calibration` on commit e75141d: supply ramp, rst_n released 20 us after the supply is final | 28 conversions, code 36, 4 of 4 checked decisions correct, calibration step 489 uV on the column, 713 CPU-seconds |
+| `make crossings` on commit e75141d: bias, startup, comparator, drivers, trim, cascade, offset (no mismatch) and gain at four crossings | every block works; trim_lsb misses at ff_high_passives (119.8 uV) and ss_high_supply (119.9 uV) |
+| comparator bench at ss_cold, first cut | decision 290 ns at vpre - 0.3 V and 0.55 ns at vpre + 0.3 V with 10 mV in, 5 of 5 correct |
+
+The crossings are ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, ss with low passives and ff with high
+passives. At all four the bias settles within 4.5 us, the comparator decides 5 of 5 (286 ns at the
+lowest common mode with ss and low passives), the drivers keep their order, the cascade gain of the gain
+bench is 179 to 204 V/V, and the nominal trip at code 32 lies within 4.3 uV.
 
 ## Getting started
 
@@ -76,8 +119,9 @@ make test
 `make` alone builds the leaf netlists from xschem, the Verilator library that d_cosim loads, and the logic
 synthesized to sky130_fd_sc_hd cells, in Verilog and in SPICE. CI runs `.ci/run`, which builds from source,
 runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
-`make reltol` runs the trip point at code 32 with reltol ten times tighter, and `make startup-calibration`
-runs a calibration from a supply ramp. Both are too long for CI.
+`make reltol` runs the trip point at code 32 and the cascade gain with reltol ten times tighter, at tt and
+ss_cold. `make crossings` runs the block benches at the crossings of the supply, temperature and passive
+ranges, and `make startup-calibration` runs a calibration from a supply ramp. They are too long for CI.
 
 ## Column ports
 
