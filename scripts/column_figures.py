@@ -16,8 +16,9 @@ Reads column_table.txt, which benches/column.sp writes in its run folder:
 """
 
 import math
-import os
 import sys
+
+import bench_table
 
 SCALARS = ("first_conversion", "period", "supply", "done_time")
 SPANS = ("trip", "checked")
@@ -144,15 +145,8 @@ def figures(table):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "column_table.txt")
-    print(f"column_figures: reading {path}")
-    try:
-        with open(path) as handle:
-            table = read_table(handle.read())
-        result = figures(table)
-    except (OSError, TableError) as error:
-        print(f"column_figures: {error}", file=sys.stderr)
+    result = bench_table.load("column_figures", "column_table.txt", read_table, figures, TableError, argv)
+    if result is None:
         return 1
 
     if "c" in result["decisions"][0.0] + result["decisions"][1000.0]:

@@ -2,8 +2,9 @@
 """Noise bench figures"""
 
 import math
-import os
 import sys
+
+import bench_table
 
 BOLTZMANN = 1.380649e-23
 
@@ -290,15 +291,8 @@ def figures(table):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "noise_table.txt")
-    print(f"noise_figures: reading {path}")
-    try:
-        with open(path) as handle:
-            table = read_table(handle.read())
-        result = figures(table)
-    except (OSError, TableError) as error:
-        print(f"noise_figures: {error}", file=sys.stderr)
+    result = bench_table.load("noise_figures", "noise_table.txt", read_table, figures, TableError, argv)
+    if result is None:
         return 1
 
     # Report each test charge's node and referral
