@@ -77,7 +77,10 @@ build/reltol/%.log:
 # Block benches at the crossings of the supply, temperature and passive ranges
 # The corners go into a copy of the configuration under build/, so that no row of the sign-off runs
 # at them.
-CROSSINGS := ff_low_supply ss_high_supply ss_low_passives ff_high_passives
+# Each crossing is: name, process, supply, temperature, passives
+CROSSING_TABLE := ff_low_supply:ff:1.62:85:low ss_high_supply:ss:1.98:-40:high \
+  ss_low_passives:ss:1.62:-40:low ff_high_passives:ff:1.98:85:high
+CROSSINGS := $(foreach crossing,$(CROSSING_TABLE),$(firstword $(subst :, ,$(crossing))))
 CROSSING_BENCHES := bias startup comparator drivers trim cascade offset gain
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)@$(corner).log))
 
@@ -85,10 +88,11 @@ crossings: all
 	@mkdir -p build/crossings
 	rm -f $(CROSSING_RUNS)
 	{ cat signoff/lodix.toml; \
-	  printf '\n[[corner]]\nname = "ff_low_supply"\nprocess = "ff"\nvdd = 1.62\ntemp = 85\nres = "low"\ncap = "low"\nparams = { vpix = 1.62 }\n'; \
-	  printf '\n[[corner]]\nname = "ss_high_supply"\nprocess = "ss"\nvdd = 1.98\ntemp = -40\nres = "high"\ncap = "high"\nparams = { vpix = 1.98 }\n'; \
-	  printf '\n[[corner]]\nname = "ss_low_passives"\nprocess = "ss"\nvdd = 1.62\ntemp = -40\nres = "low"\ncap = "low"\nparams = { vpix = 1.62 }\n'; \
-	  printf '\n[[corner]]\nname = "ff_high_passives"\nprocess = "ff"\nvdd = 1.98\ntemp = 85\nres = "high"\ncap = "high"\nparams = { vpix = 1.98 }\n'; \
+	  for crossing in $(CROSSING_TABLE); do \
+	    set -- $$(echo "$$crossing" | tr : ' '); \
+	    printf '\n[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = %s\ntemp = %s\nres = "%s"\ncap = "%s"\nparams = { vpix = %s }\n' \
+	      "$$1" "$$2" "$$3" "$$4" "$$5" "$$5" "$$3"; \
+	  done; \
 	} > build/crossings/lodix_crossings.toml
 	signoff validate build/crossings/lodix_crossings.toml
 	$(MAKE) -k -j6 $(CROSSING_RUNS); status=$$?; \
