@@ -1,6 +1,6 @@
 # Lodix build
 
-LEAVES := bias column_sink input trim cta comparator stage_driver column_driver
+LEAVES := bias column_sink input trim trim_driver cta comparator stage_driver column_driver
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -14,11 +14,17 @@ RTL := rtl/column_logic.sv
 all: netlists cosim synth
 
 # Leaf netlists from xschem
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/strip.spice
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym scripts/netlist_leaf.sh
 	@mkdir -p $(@D)
 	scripts/netlist_leaf.sh $* $@
+
+# The strip's schematic for LVS and simulation, with the cascade it holds
+build/netlist/strip.spice: spice/strip.spice spice/cascade.spice
+	@mkdir -p $(@D)
+	{ echo "* strip, joined by make from spice/cascade.spice and spice/strip.spice"; \
+	  cat spice/cascade.spice spice/strip.spice; } > $@
 
 # Verilator library for d_cosim
 # vlnggen names its library after a .v source, so the .sv build is renamed afterwards.

@@ -1,9 +1,7 @@
 Lodix column: calibration, trip point and checked conversions
 
 .include $ROOT/benches/pixel.spice
-.include $ROOT/spice/cascade.spice
 .include $ROOT/spice/drivers.spice
-.include $ROOT/spice/strip.spice
 .include $ROOT/spice/column.spice
 
 * KLU factors this circuit faster than the default solver, with the same tolerances

@@ -2,9 +2,7 @@ Lodix column gain, trim LSB and stage excursions
 
 .include $ROOT/benches/pixel.spice
 .include $ROOT/benches/phases.spice
-.include $ROOT/spice/cascade.spice
 .include $ROOT/spice/drivers.spice
-.include $ROOT/spice/strip.spice
 .include $ROOT/spice/column.spice
 
 .param h = 125n
@@ -120,6 +118,7 @@ save v(col) v(colref) v(vpre) v(size) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.st
 + v(xcolumn.xstrip.xcascade.xstage2.gnp) v(xcolumn.xstrip.xcascade.xstage2.snp)
 + v(xcolumn.xstrip.xcascade.xstage3.gnp) v(xcolumn.xstrip.xcascade.xstage3.snp)
 + v(xcolumn.xstrip.xcascade.xstage4.gnp) v(xcolumn.xstrip.xcascade.xstage4.snp)
++ v(xcolumn.vbn) v(xcolumn.vbp) v(xcolumn.hold1) v(xcolumn.hold2) v(xcolumn.hold3) v(xcolumn.hold4)
 * use KLU, about 30% faster on this deck
 option klu
 echo "gain: running $&warmup warm-up and 11 measured conversions"
@@ -159,9 +158,20 @@ let n4_wave = v(xcolumn.xstrip.xcascade.xstage4.snp)
 let outp_wave = v(xcolumn.xstrip.outp)
 let outn_wave = v(xcolumn.xstrip.outn)
 let strobe_wave = v(xcolumn.strobe)
+let c1_wave = (v(xcolumn.xstrip.xcascade.s1p) + v(xcolumn.xstrip.xcascade.s1n)) / 2
+let c2_wave = (v(xcolumn.xstrip.xcascade.s2p) + v(xcolumn.xstrip.xcascade.s2n)) / 2
+let c3_wave = (v(xcolumn.xstrip.xcascade.s3p) + v(xcolumn.xstrip.xcascade.s3n)) / 2
+let c4_wave = (v(xcolumn.xstrip.outp) + v(xcolumn.xstrip.outn)) / 2
+let vbn_wave = v(xcolumn.vbn)
+let vbp_wave = v(xcolumn.vbp)
+let hold1_wave = v(xcolumn.hold1)
+let hold2_wave = v(xcolumn.hold2)
+let hold3_wave = v(xcolumn.hold3)
+let hold4_wave = v(xcolumn.hold4)
 linearize column_wave size_wave input_wave d1_wave d2_wave d3_wave d4_wave e1p_wave e1n_wave e2p_wave e2n_wave
 + e3p_wave e3n_wave e4p_wave e4n_wave g1_wave g2_wave g3_wave g4_wave n1_wave n2_wave n3_wave n4_wave
-+ outp_wave outn_wave strobe_wave
++ outp_wave outn_wave strobe_wave c1_wave c2_wave c3_wave c4_wave vbn_wave vbp_wave
++ hold1_wave hold2_wave hold3_wave hold4_wave
 let grid = 2n
 
 * find the first measured strobe, from the start of its 10% rise
@@ -289,6 +299,75 @@ echo "stage1_excursion_mv = $&stage1_excursion_mv"
 echo "stage2_excursion_mv = $&stage2_excursion_mv"
 echo "stage3_excursion_mv = $&stage3_excursion_mv"
 echo "stage4_excursion_mv = $&stage4_excursion_mv"
+
+* common-mode drift of each stage's output from release to freeze, in the last conversion
+let start = t_first + one * t_period
+let released1 = floor((start + t_half) / grid + 0.5)
+let released2 = floor((start + 8 * t_half) / grid + 0.5)
+let released3 = floor((start + 11 * t_half) / grid + 0.5)
+let released4 = floor((start + 14 * t_half) / grid + 0.5)
+let frozen1 = floor((start + 7 * t_half - 4n) / grid + 0.5)
+let frozen2 = floor((start + 10 * t_half - 4n) / grid + 0.5)
+let frozen3 = floor((start + 13 * t_half - 4n) / grid + 0.5)
+let frozen4 = floor((start + 16 * t_half - 4n) / grid + 0.5)
+let stage1_cm_drift_mv = (c1_wave[frozen1] - c1_wave[released1]) * 1e3
+let stage2_cm_drift_mv = (c2_wave[frozen2] - c2_wave[released2]) * 1e3
+let stage3_cm_drift_mv = (c3_wave[frozen3] - c3_wave[released3]) * 1e3
+let stage4_cm_drift_mv = (c4_wave[frozen4] - c4_wave[released4]) * 1e3
+echo "stage1_cm_drift_mv = $&stage1_cm_drift_mv"
+echo "stage2_cm_drift_mv = $&stage2_cm_drift_mv"
+echo "stage3_cm_drift_mv = $&stage3_cm_drift_mv"
+echo "stage4_cm_drift_mv = $&stage4_cm_drift_mv"
+
+* bias levels as each gate hold opens, against their level 2 ns before that hold closed
+* Every hold of the last conversion opens after its start; stage 1's closed in the conversion before.
+let half_supply = supply / 2
+meas tran open1 when hold1_wave=$&half_supply fall=1 from=$&start
+meas tran open2 when hold2_wave=$&half_supply fall=1 from=$&start
+meas tran open3 when hold3_wave=$&half_supply fall=1 from=$&start
+meas tran open4 when hold4_wave=$&half_supply fall=1 from=$&start
+let from1 = open1 - t_period
+let from2 = open2 - t_period
+let from3 = open3 - t_period
+let from4 = open4 - t_period
+meas tran close1 when hold1_wave=$&half_supply rise=1 from=$&from1
+meas tran close2 when hold2_wave=$&half_supply rise=1 from=$&from2
+meas tran close3 when hold3_wave=$&half_supply rise=1 from=$&from3
+meas tran close4 when hold4_wave=$&half_supply rise=1 from=$&from4
+let opened = floor(vector(4) * 0)
+let rested = floor(vector(4) * 0)
+let opened[0] = floor(open1 / grid + 0.5)
+let opened[1] = floor(open2 / grid + 0.5)
+let opened[2] = floor(open3 / grid + 0.5)
+let opened[3] = floor(open4 / grid + 0.5)
+let rested[0] = floor((close1 - 2n) / grid + 0.5)
+let rested[1] = floor((close2 - 2n) / grid + 0.5)
+let rested[2] = floor((close3 - 2n) / grid + 0.5)
+let rested[3] = floor((close4 - 2n) / grid + 0.5)
+let vbn_hold_mv = vector(4) * 0
+let vbp_hold_mv = vector(4) * 0
+let stage = 0
+while stage lt 4
+  let vbn_hold_mv[stage] = (vbn_wave[opened[stage]] - vbn_wave[rested[stage]]) * 1e3
+  let vbp_hold_mv[stage] = (vbp_wave[opened[stage]] - vbp_wave[rested[stage]]) * 1e3
+  let stage = stage + 1
+end
+let stage1_vbn_hold_mv = vbn_hold_mv[0]
+let stage2_vbn_hold_mv = vbn_hold_mv[1]
+let stage3_vbn_hold_mv = vbn_hold_mv[2]
+let stage4_vbn_hold_mv = vbn_hold_mv[3]
+let stage1_vbp_hold_mv = vbp_hold_mv[0]
+let stage2_vbp_hold_mv = vbp_hold_mv[1]
+let stage3_vbp_hold_mv = vbp_hold_mv[2]
+let stage4_vbp_hold_mv = vbp_hold_mv[3]
+echo "stage1_vbn_hold_mv = $&stage1_vbn_hold_mv"
+echo "stage2_vbn_hold_mv = $&stage2_vbn_hold_mv"
+echo "stage3_vbn_hold_mv = $&stage3_vbn_hold_mv"
+echo "stage4_vbn_hold_mv = $&stage4_vbn_hold_mv"
+echo "stage1_vbp_hold_mv = $&stage1_vbp_hold_mv"
+echo "stage2_vbp_hold_mv = $&stage2_vbp_hold_mv"
+echo "stage3_vbp_hold_mv = $&stage3_vbp_hold_mv"
+echo "stage4_vbp_hold_mv = $&stage4_vbp_hold_mv"
 
 * comparator input common mode at the last strobe
 let comparator_cm_v = (outp_wave[strobe_sample] + outn_wave[strobe_sample]) / 2

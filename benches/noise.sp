@@ -2,9 +2,7 @@ Lodix column input-referred noise estimate
 
 .include $ROOT/benches/pixel.spice
 .include $ROOT/benches/phases.spice
-.include $ROOT/spice/cascade.spice
 .include $ROOT/spice/drivers.spice
-.include $ROOT/spice/strip.spice
 .include $ROOT/spice/column.spice
 
 .param h = 125n

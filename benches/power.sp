@@ -1,9 +1,7 @@
 Lodix column power with the synthesized logic
 
 .include $ROOT/benches/pixel.spice
-.include $ROOT/spice/cascade.spice
 .include $ROOT/spice/drivers.spice
-.include $ROOT/spice/strip.spice
 .include $ROOT/spice/column.spice
 .include $ROOT/build/synth/column_logic.spice
 

@@ -1,9 +1,7 @@
 Lodix calibration after power-up
 
 .include $ROOT/benches/pixel.spice
-.include $ROOT/spice/cascade.spice
 .include $ROOT/spice/drivers.spice
-.include $ROOT/spice/strip.spice
 .include $ROOT/spice/column.spice
 
 .param period = 2u

@@ -56,7 +56,10 @@ xcbn coln inn sky130_fd_pr__cap_mim_m3_1 W=27.4 L=27.4 MF=1
 cstagep inp 0 0.4p
 cstagen inn 0 0.4p
 
-xtrim inp inn vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step vdd vss trim
+xtrim_driver code5 code4 code3 code2 code1 code0 half step on5 on4 on3 on2 on1 on0 off5 off4 off3 off2
++ off1 off0 half_on half_off step_b vdd vss trim_driver
+xtrim inp inn vtrim_lo vtrim_hi on5 on4 on3 on2 on1 on0 off5 off4 off3 off2 off1 off0 half_on half_off
++ step step_b vdd vss trim
 
 .tran 5n 22u
 .save v(inp) v(inn) v(xtrim.bank_p) v(xtrim.bank_n) v(xtrim.plate_p[5]) v(vtrim_lo) v(vtrim_hi)

@@ -22,8 +22,13 @@ xdrivers frz1 rst1 pre1 rel1 sh1 frz2 rst2 pre2 rel2 sh2 frz3 rst3 pre3 rel3 sh3
 + reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b strobe inhold
 + inhold_b step vdd vss drivers
 
+* trim drivers, beside the strip
+xtrim_driver code5 code4 code3 code2 code1 code0 half step on5 on4 on3 on2 on1 on0 off5 off4 off3 off2
++ off1 off0 half_on half_off step_b vdd vss trim_driver
+
 * strip
-xstrip inp inn vbn vbp vpre vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step reset1
+xstrip inp inn vbn vbp vpre vtrim_lo vtrim_hi on5 on4 on3 on2 on1 on0 off5 off4 off3 off2 off1 off0
++ half_on half_off step step_b reset1
 + reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b reset2 reset2_b hold2
 + hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b reset3 reset3_b hold3 hold3_b
 + release3 release3_b freeze3 freeze3_b short3 short3_b reset4 reset4_b hold4 hold4_b release4

@@ -1,6 +1,7 @@
 * Lodix column strip
 
-.subckt strip inp inn vbn vbp vpre vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step
+.subckt strip inp inn vbn vbp vpre vtrim_lo vtrim_hi on5 on4 on3 on2 on1 on0 off5 off4 off3 off2 off1 off0
++ half_on half_off step step_b
 + reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b reset2
 + reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b reset3 reset3_b hold3
 + hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b reset4 reset4_b hold4 hold4_b
@@ -17,7 +18,8 @@ xcascade inp inn outp outn vbn vbp vpre reset1 reset1_b hold1 hold1_b release1 r
 xcomparator outp outn strobe dout vdd vss comparator
 
 * trim array on the first stage's inputs
-xtrim inp inn vtrim_lo vtrim_hi code5 code4 code3 code2 code1 code0 half step vdd vss trim
+xtrim inp inn vtrim_lo vtrim_hi on5 on4 on3 on2 on1 on0 off5 off4 off3 off2 off1 off0 half_on half_off
++ step step_b vdd vss trim
 
 * estimated wiring, replaced by extraction once the strip is drawn
 cwire_outp outp vss 3f
