@@ -9,9 +9,9 @@ RTL := rtl/column_logic.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists cosim synth column test reltol crossings startup-calibration clean
+.PHONY: all netlists layout layout-plot cosim synth column test reltol crossings startup-calibration clean
 
-all: netlists cosim synth
+all: netlists layout cosim synth
 
 # Leaf netlists from xschem
 netlists: $(NETLISTS) build/netlist/strip.spice
@@ -25,6 +25,22 @@ build/netlist/strip.spice: spice/strip.spice spice/cascade.spice
 	@mkdir -p $(@D)
 	{ echo "* strip, joined by make from spice/cascade.spice and spice/strip.spice"; \
 	  cat spice/cascade.spice spice/strip.spice; } > $@
+
+# Strip layout from Magic Tcl
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/strip.gds
+
+build/layout/strip.gds: layout/strip.tcl layout/trim.tcl layout/cta.tcl layout/comparator.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/strip.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -40 build/layout/magic.log; exit 1; }
+	test -s $@ || { tail -40 build/layout/magic.log; exit 1; }
+
+# Strip layout picture for the datasheet, committed as doc/strip_layout.png
+layout-plot: build/layout/strip.gds
+	python3 scripts/layout_plot.py build/layout/strip.gds doc/strip_layout.png \
+	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # Verilator library for d_cosim
 # vlnggen names its library after a .v source, so the .sv build is renamed afterwards.

@@ -13,7 +13,7 @@ Lodix column: calibration, trip point and checked conversions
 .param first_conversion = 4.25u
 .param cal_step = 500u
 .param test_step = 2m
-.param trim_span = 9.4m
+.param trim_span = 8.0m
 
 * Supplies and bench levels
 vdd vdd_source 0 {vdd}

@@ -11,7 +11,7 @@ Lodix column gain, trim LSB and stage excursions
 .param warmup = 8
 .param conversions = 'warmup + 11'
 .param injection = 0.118
-.param trim_span = 9.4m
+.param trim_span = 8.0m
 
 * Supplies and bench levels
 vdd vdd_source 0 {vdd}
@@ -109,15 +109,17 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 
 .control
 set num_threads=1
+* Nets inside the strip carry the names of its extraction (xcascade_s1p for xcascade.s1p),
+* because every run simulates the drawn strip.
 save v(col) v(colref) v(vpre) v(size) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.strobe)
-+ v(xcolumn.xstrip.xcascade.s1p) v(xcolumn.xstrip.xcascade.s1n)
-+ v(xcolumn.xstrip.xcascade.s2p) v(xcolumn.xstrip.xcascade.s2n)
-+ v(xcolumn.xstrip.xcascade.s3p) v(xcolumn.xstrip.xcascade.s3n)
++ v(xcolumn.xstrip.xcascade_s1p) v(xcolumn.xstrip.xcascade_s1n)
++ v(xcolumn.xstrip.xcascade_s2p) v(xcolumn.xstrip.xcascade_s2n)
++ v(xcolumn.xstrip.xcascade_s3p) v(xcolumn.xstrip.xcascade_s3n)
 + v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
-+ v(xcolumn.xstrip.xcascade.xstage1.gnp) v(xcolumn.xstrip.xcascade.xstage1.snp)
-+ v(xcolumn.xstrip.xcascade.xstage2.gnp) v(xcolumn.xstrip.xcascade.xstage2.snp)
-+ v(xcolumn.xstrip.xcascade.xstage3.gnp) v(xcolumn.xstrip.xcascade.xstage3.snp)
-+ v(xcolumn.xstrip.xcascade.xstage4.gnp) v(xcolumn.xstrip.xcascade.xstage4.snp)
++ v(xcolumn.xstrip.xcascade_xstage1_gnp) v(xcolumn.xstrip.xcascade_xstage1_snp)
++ v(xcolumn.xstrip.xcascade_xstage2_gnp) v(xcolumn.xstrip.xcascade_xstage2_snp)
++ v(xcolumn.xstrip.xcascade_xstage3_gnp) v(xcolumn.xstrip.xcascade_xstage3_snp)
++ v(xcolumn.xstrip.xcascade_xstage4_gnp) v(xcolumn.xstrip.xcascade_xstage4_snp)
 + v(xcolumn.vbn) v(xcolumn.vbp) v(xcolumn.hold1) v(xcolumn.hold2) v(xcolumn.hold3) v(xcolumn.hold4)
 * use KLU, about 30% faster on this deck
 option klu
@@ -135,32 +137,32 @@ echo "gain: measuring"
 let column_wave = v(colref) - v(col)
 let size_wave = v(size)
 let input_wave = v(xcolumn.inn) - v(xcolumn.inp)
-let d1_wave = v(xcolumn.xstrip.xcascade.s1p) - v(xcolumn.xstrip.xcascade.s1n)
-let d2_wave = v(xcolumn.xstrip.xcascade.s2p) - v(xcolumn.xstrip.xcascade.s2n)
-let d3_wave = v(xcolumn.xstrip.xcascade.s3p) - v(xcolumn.xstrip.xcascade.s3n)
+let d1_wave = v(xcolumn.xstrip.xcascade_s1p) - v(xcolumn.xstrip.xcascade_s1n)
+let d2_wave = v(xcolumn.xstrip.xcascade_s2p) - v(xcolumn.xstrip.xcascade_s2n)
+let d3_wave = v(xcolumn.xstrip.xcascade_s3p) - v(xcolumn.xstrip.xcascade_s3n)
 let d4_wave = v(xcolumn.xstrip.outp) - v(xcolumn.xstrip.outn)
-let e1p_wave = abs(v(xcolumn.xstrip.xcascade.s1p) - v(vpre))
-let e1n_wave = abs(v(xcolumn.xstrip.xcascade.s1n) - v(vpre))
-let e2p_wave = abs(v(xcolumn.xstrip.xcascade.s2p) - v(vpre))
-let e2n_wave = abs(v(xcolumn.xstrip.xcascade.s2n) - v(vpre))
-let e3p_wave = abs(v(xcolumn.xstrip.xcascade.s3p) - v(vpre))
-let e3n_wave = abs(v(xcolumn.xstrip.xcascade.s3n) - v(vpre))
+let e1p_wave = abs(v(xcolumn.xstrip.xcascade_s1p) - v(vpre))
+let e1n_wave = abs(v(xcolumn.xstrip.xcascade_s1n) - v(vpre))
+let e2p_wave = abs(v(xcolumn.xstrip.xcascade_s2p) - v(vpre))
+let e2n_wave = abs(v(xcolumn.xstrip.xcascade_s2n) - v(vpre))
+let e3p_wave = abs(v(xcolumn.xstrip.xcascade_s3p) - v(vpre))
+let e3n_wave = abs(v(xcolumn.xstrip.xcascade_s3n) - v(vpre))
 let e4p_wave = abs(v(xcolumn.xstrip.outp) - v(vpre))
 let e4n_wave = abs(v(xcolumn.xstrip.outn) - v(vpre))
-let g1_wave = v(xcolumn.xstrip.xcascade.xstage1.gnp)
-let g2_wave = v(xcolumn.xstrip.xcascade.xstage2.gnp)
-let g3_wave = v(xcolumn.xstrip.xcascade.xstage3.gnp)
-let g4_wave = v(xcolumn.xstrip.xcascade.xstage4.gnp)
-let n1_wave = v(xcolumn.xstrip.xcascade.xstage1.snp)
-let n2_wave = v(xcolumn.xstrip.xcascade.xstage2.snp)
-let n3_wave = v(xcolumn.xstrip.xcascade.xstage3.snp)
-let n4_wave = v(xcolumn.xstrip.xcascade.xstage4.snp)
+let g1_wave = v(xcolumn.xstrip.xcascade_xstage1_gnp)
+let g2_wave = v(xcolumn.xstrip.xcascade_xstage2_gnp)
+let g3_wave = v(xcolumn.xstrip.xcascade_xstage3_gnp)
+let g4_wave = v(xcolumn.xstrip.xcascade_xstage4_gnp)
+let n1_wave = v(xcolumn.xstrip.xcascade_xstage1_snp)
+let n2_wave = v(xcolumn.xstrip.xcascade_xstage2_snp)
+let n3_wave = v(xcolumn.xstrip.xcascade_xstage3_snp)
+let n4_wave = v(xcolumn.xstrip.xcascade_xstage4_snp)
 let outp_wave = v(xcolumn.xstrip.outp)
 let outn_wave = v(xcolumn.xstrip.outn)
 let strobe_wave = v(xcolumn.strobe)
-let c1_wave = (v(xcolumn.xstrip.xcascade.s1p) + v(xcolumn.xstrip.xcascade.s1n)) / 2
-let c2_wave = (v(xcolumn.xstrip.xcascade.s2p) + v(xcolumn.xstrip.xcascade.s2n)) / 2
-let c3_wave = (v(xcolumn.xstrip.xcascade.s3p) + v(xcolumn.xstrip.xcascade.s3n)) / 2
+let c1_wave = (v(xcolumn.xstrip.xcascade_s1p) + v(xcolumn.xstrip.xcascade_s1n)) / 2
+let c2_wave = (v(xcolumn.xstrip.xcascade_s2p) + v(xcolumn.xstrip.xcascade_s2n)) / 2
+let c3_wave = (v(xcolumn.xstrip.xcascade_s3p) + v(xcolumn.xstrip.xcascade_s3n)) / 2
 let c4_wave = (v(xcolumn.xstrip.outp) + v(xcolumn.xstrip.outn)) / 2
 let vbn_wave = v(xcolumn.vbn)
 let vbp_wave = v(xcolumn.vbp)

@@ -9,7 +9,7 @@ Lodix column input-referred noise estimate
 .param period = '16*h'
 .param t0 = 1u
 .param injection = 0.118
-.param trim_span = 9.4m
+.param trim_span = 8.0m
 .param width = 0.25n
 .param ramp = 0.05n
 .param read_after = 3n
@@ -109,52 +109,54 @@ rstep step_drive fd_step 10k
 * at the pulse's start and 3 ns after its end, once the charge has spread onto the capacitors behind
 * the switches around it. Every source also has zero-valued corners at the same instants of both
 * reference conversions, so each of them has timepoints exactly where the node is read.
+* Nodes inside the strip carry the names of its extraction (xcascade_xstage1_gnp for
+* xcascade.xstage1.gnp), because every run simulates the drawn strip.
 iinput 0 xcolumn.inp pwl(0 0
 + {t0 + c_first_reference*period + at_input} 0 {t0 + c_first_reference*period + at_input + ramp} 0 {t0 + c_first_reference*period + at_input + width} 0 {t0 + c_first_reference*period + at_input + width + read_after} 0
 + {t0 + c_input*period + at_input} 0 {t0 + c_input*period + at_input + ramp} {q_input/(width - ramp)}
 + {t0 + c_input*period + at_input + width - ramp} {q_input/(width - ramp)} {t0 + c_input*period + at_input + width} 0 {t0 + c_input*period + at_input + width + read_after} 0
 + {t0 + c_last_reference*period + at_input} 0 {t0 + c_last_reference*period + at_input + ramp} 0 {t0 + c_last_reference*period + at_input + width} 0 {t0 + c_last_reference*period + at_input + width + read_after} 0)
-igate1n 0 xcolumn.xstrip.xcascade.xstage1.gnp pwl(0 0
+igate1n 0 xcolumn.xstrip.xcascade_xstage1_gnp pwl(0 0
 + {t0 + c_first_reference*period + at_gate1} 0 {t0 + c_first_reference*period + at_gate1 + ramp} 0 {t0 + c_first_reference*period + at_gate1 + width} 0 {t0 + c_first_reference*period + at_gate1 + width + read_after} 0
 + {t0 + c_gate1n*period + at_gate1} 0 {t0 + c_gate1n*period + at_gate1 + ramp} {q_gate1/(width - ramp)}
 + {t0 + c_gate1n*period + at_gate1 + width - ramp} {q_gate1/(width - ramp)} {t0 + c_gate1n*period + at_gate1 + width} 0 {t0 + c_gate1n*period + at_gate1 + width + read_after} 0
 + {t0 + c_last_reference*period + at_gate1} 0 {t0 + c_last_reference*period + at_gate1 + ramp} 0 {t0 + c_last_reference*period + at_gate1 + width} 0 {t0 + c_last_reference*period + at_gate1 + width + read_after} 0)
-igate1p 0 xcolumn.xstrip.xcascade.xstage1.gpp pwl(0 0
+igate1p 0 xcolumn.xstrip.xcascade_xstage1_gpp pwl(0 0
 + {t0 + c_first_reference*period + at_gate1} 0 {t0 + c_first_reference*period + at_gate1 + ramp} 0 {t0 + c_first_reference*period + at_gate1 + width} 0 {t0 + c_first_reference*period + at_gate1 + width + read_after} 0
 + {t0 + c_gate1p*period + at_gate1} 0 {t0 + c_gate1p*period + at_gate1 + ramp} {q_gate1/(width - ramp)}
 + {t0 + c_gate1p*period + at_gate1 + width - ramp} {q_gate1/(width - ramp)} {t0 + c_gate1p*period + at_gate1 + width} 0 {t0 + c_gate1p*period + at_gate1 + width + read_after} 0
 + {t0 + c_last_reference*period + at_gate1} 0 {t0 + c_last_reference*period + at_gate1 + ramp} 0 {t0 + c_last_reference*period + at_gate1 + width} 0 {t0 + c_last_reference*period + at_gate1 + width + read_after} 0)
-ireset1n 0 xcolumn.xstrip.xcascade.xstage1.snp pwl(0 0
+ireset1n 0 xcolumn.xstrip.xcascade_xstage1_snp pwl(0 0
 + {t0 + c_first_reference*period + at_reset1} 0 {t0 + c_first_reference*period + at_reset1 + ramp} 0 {t0 + c_first_reference*period + at_reset1 + width} 0 {t0 + c_first_reference*period + at_reset1 + width + read_after} 0
 + {t0 + c_reset1n*period + at_reset1} 0 {t0 + c_reset1n*period + at_reset1 + ramp} {q_reset1/(width - ramp)}
 + {t0 + c_reset1n*period + at_reset1 + width - ramp} {q_reset1/(width - ramp)} {t0 + c_reset1n*period + at_reset1 + width} 0 {t0 + c_reset1n*period + at_reset1 + width + read_after} 0
 + {t0 + c_last_reference*period + at_reset1} 0 {t0 + c_last_reference*period + at_reset1 + ramp} 0 {t0 + c_last_reference*period + at_reset1 + width} 0 {t0 + c_last_reference*period + at_reset1 + width + read_after} 0)
-ireset1p 0 xcolumn.xstrip.xcascade.xstage1.spp pwl(0 0
+ireset1p 0 xcolumn.xstrip.xcascade_xstage1_spp pwl(0 0
 + {t0 + c_first_reference*period + at_reset1} 0 {t0 + c_first_reference*period + at_reset1 + ramp} 0 {t0 + c_first_reference*period + at_reset1 + width} 0 {t0 + c_first_reference*period + at_reset1 + width + read_after} 0
 + {t0 + c_reset1p*period + at_reset1} 0 {t0 + c_reset1p*period + at_reset1 + ramp} {q_reset1/(width - ramp)}
 + {t0 + c_reset1p*period + at_reset1 + width - ramp} {q_reset1/(width - ramp)} {t0 + c_reset1p*period + at_reset1 + width} 0 {t0 + c_reset1p*period + at_reset1 + width + read_after} 0
 + {t0 + c_last_reference*period + at_reset1} 0 {t0 + c_last_reference*period + at_reset1 + ramp} 0 {t0 + c_last_reference*period + at_reset1 + width} 0 {t0 + c_last_reference*period + at_reset1 + width + read_after} 0)
-irelease1 0 xcolumn.xstrip.xcascade.s1p pwl(0 0
+irelease1 0 xcolumn.xstrip.xcascade_s1p pwl(0 0
 + {t0 + c_first_reference*period + at_release1} 0 {t0 + c_first_reference*period + at_release1 + ramp} 0 {t0 + c_first_reference*period + at_release1 + width} 0 {t0 + c_first_reference*period + at_release1 + width + read_after} 0
 + {t0 + c_release1*period + at_release1} 0 {t0 + c_release1*period + at_release1 + ramp} {q_release1/(width - ramp)}
 + {t0 + c_release1*period + at_release1 + width - ramp} {q_release1/(width - ramp)} {t0 + c_release1*period + at_release1 + width} 0 {t0 + c_release1*period + at_release1 + width + read_after} 0
 + {t0 + c_last_reference*period + at_release1} 0 {t0 + c_last_reference*period + at_release1 + ramp} 0 {t0 + c_last_reference*period + at_release1 + width} 0 {t0 + c_last_reference*period + at_release1 + width + read_after} 0)
-igate2n 0 xcolumn.xstrip.xcascade.xstage2.gnp pwl(0 0
+igate2n 0 xcolumn.xstrip.xcascade_xstage2_gnp pwl(0 0
 + {t0 + c_first_reference*period + at_gate2} 0 {t0 + c_first_reference*period + at_gate2 + ramp} 0 {t0 + c_first_reference*period + at_gate2 + width} 0 {t0 + c_first_reference*period + at_gate2 + width + read_after} 0
 + {t0 + c_gate2n*period + at_gate2} 0 {t0 + c_gate2n*period + at_gate2 + ramp} {q_gate2/(width - ramp)}
 + {t0 + c_gate2n*period + at_gate2 + width - ramp} {q_gate2/(width - ramp)} {t0 + c_gate2n*period + at_gate2 + width} 0 {t0 + c_gate2n*period + at_gate2 + width + read_after} 0
 + {t0 + c_last_reference*period + at_gate2} 0 {t0 + c_last_reference*period + at_gate2 + ramp} 0 {t0 + c_last_reference*period + at_gate2 + width} 0 {t0 + c_last_reference*period + at_gate2 + width + read_after} 0)
-igate2p 0 xcolumn.xstrip.xcascade.xstage2.gpp pwl(0 0
+igate2p 0 xcolumn.xstrip.xcascade_xstage2_gpp pwl(0 0
 + {t0 + c_first_reference*period + at_gate2} 0 {t0 + c_first_reference*period + at_gate2 + ramp} 0 {t0 + c_first_reference*period + at_gate2 + width} 0 {t0 + c_first_reference*period + at_gate2 + width + read_after} 0
 + {t0 + c_gate2p*period + at_gate2} 0 {t0 + c_gate2p*period + at_gate2 + ramp} {q_gate2/(width - ramp)}
 + {t0 + c_gate2p*period + at_gate2 + width - ramp} {q_gate2/(width - ramp)} {t0 + c_gate2p*period + at_gate2 + width} 0 {t0 + c_gate2p*period + at_gate2 + width + read_after} 0
 + {t0 + c_last_reference*period + at_gate2} 0 {t0 + c_last_reference*period + at_gate2 + ramp} 0 {t0 + c_last_reference*period + at_gate2 + width} 0 {t0 + c_last_reference*period + at_gate2 + width + read_after} 0)
-irelease2 0 xcolumn.xstrip.xcascade.s2p pwl(0 0
+irelease2 0 xcolumn.xstrip.xcascade_s2p pwl(0 0
 + {t0 + c_first_reference*period + at_release2} 0 {t0 + c_first_reference*period + at_release2 + ramp} 0 {t0 + c_first_reference*period + at_release2 + width} 0 {t0 + c_first_reference*period + at_release2 + width + read_after} 0
 + {t0 + c_release2*period + at_release2} 0 {t0 + c_release2*period + at_release2 + ramp} {q_release2/(width - ramp)}
 + {t0 + c_release2*period + at_release2 + width - ramp} {q_release2/(width - ramp)} {t0 + c_release2*period + at_release2 + width} 0 {t0 + c_release2*period + at_release2 + width + read_after} 0
 + {t0 + c_last_reference*period + at_release2} 0 {t0 + c_last_reference*period + at_release2 + ramp} 0 {t0 + c_last_reference*period + at_release2 + width} 0 {t0 + c_last_reference*period + at_release2 + width + read_after} 0)
-irelease3 0 xcolumn.xstrip.xcascade.s3p pwl(0 0
+irelease3 0 xcolumn.xstrip.xcascade_s3p pwl(0 0
 + {t0 + c_first_reference*period + at_release3} 0 {t0 + c_first_reference*period + at_release3 + ramp} 0 {t0 + c_first_reference*period + at_release3 + width} 0 {t0 + c_first_reference*period + at_release3 + width + read_after} 0
 + {t0 + c_release3*period + at_release3} 0 {t0 + c_release3*period + at_release3 + ramp} {q_release3/(width - ramp)}
 + {t0 + c_release3*period + at_release3 + width - ramp} {q_release3/(width - ramp)} {t0 + c_release3*period + at_release3 + width} 0 {t0 + c_release3*period + at_release3 + width + read_after} 0
@@ -434,13 +436,13 @@ reset
 * The reset drops the save list, so it is given again.
 echo "noise: running $&conversion_count conversions with test charges"
 save v(col) v(colref) v(xcolumn.inp) v(xcolumn.inn)
-+ v(xcolumn.xstrip.xcascade.s1p) v(xcolumn.xstrip.xcascade.s1n)
-+ v(xcolumn.xstrip.xcascade.s2p) v(xcolumn.xstrip.xcascade.s2n)
-+ v(xcolumn.xstrip.xcascade.s3p) v(xcolumn.xstrip.xcascade.s3n)
++ v(xcolumn.xstrip.xcascade_s1p) v(xcolumn.xstrip.xcascade_s1n)
++ v(xcolumn.xstrip.xcascade_s2p) v(xcolumn.xstrip.xcascade_s2n)
++ v(xcolumn.xstrip.xcascade_s3p) v(xcolumn.xstrip.xcascade_s3n)
 + v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
-+ v(xcolumn.xstrip.xcascade.xstage1.gnp) v(xcolumn.xstrip.xcascade.xstage1.gpp)
-+ v(xcolumn.xstrip.xcascade.xstage1.snp) v(xcolumn.xstrip.xcascade.xstage1.spp)
-+ v(xcolumn.xstrip.xcascade.xstage2.gnp) v(xcolumn.xstrip.xcascade.xstage2.gpp)
++ v(xcolumn.xstrip.xcascade_xstage1_gnp) v(xcolumn.xstrip.xcascade_xstage1_gpp)
++ v(xcolumn.xstrip.xcascade_xstage1_snp) v(xcolumn.xstrip.xcascade_xstage1_spp)
++ v(xcolumn.xstrip.xcascade_xstage2_gnp) v(xcolumn.xstrip.xcascade_xstage2_gpp)
 tran 50n $&t_stop
 rusage space
 let timepoints = $probe_value + length(time)
@@ -454,9 +456,9 @@ echo "noise: measuring"
 let strobe_delay = $strobe_value
 let column_wave = v(colref) - v(col)
 let input_wave = v(xcolumn.inn) - v(xcolumn.inp)
-let d1_wave = v(xcolumn.xstrip.xcascade.s1p) - v(xcolumn.xstrip.xcascade.s1n)
-let d2_wave = v(xcolumn.xstrip.xcascade.s2p) - v(xcolumn.xstrip.xcascade.s2n)
-let d3_wave = v(xcolumn.xstrip.xcascade.s3p) - v(xcolumn.xstrip.xcascade.s3n)
+let d1_wave = v(xcolumn.xstrip.xcascade_s1p) - v(xcolumn.xstrip.xcascade_s1n)
+let d2_wave = v(xcolumn.xstrip.xcascade_s2p) - v(xcolumn.xstrip.xcascade_s2n)
+let d3_wave = v(xcolumn.xstrip.xcascade_s3p) - v(xcolumn.xstrip.xcascade_s3n)
 let d4_wave = v(xcolumn.xstrip.outp) - v(xcolumn.xstrip.outn)
 let conversion = first_reference
 while conversion le signal_conversion
@@ -531,10 +533,10 @@ let charges[10] = q_release4
 let stages[10] = 4
 set names = ( input gate1n gate1p reset1n reset1p release1 gate2n gate2p release2 release3 release4 )
 let term = 0
-foreach node xcolumn.inp xcolumn.xstrip.xcascade.xstage1.gnp xcolumn.xstrip.xcascade.xstage1.gpp
-+ xcolumn.xstrip.xcascade.xstage1.snp xcolumn.xstrip.xcascade.xstage1.spp xcolumn.xstrip.xcascade.s1p
-+ xcolumn.xstrip.xcascade.xstage2.gnp xcolumn.xstrip.xcascade.xstage2.gpp xcolumn.xstrip.xcascade.s2p
-+ xcolumn.xstrip.xcascade.s3p xcolumn.xstrip.outp
+foreach node xcolumn.inp xcolumn.xstrip.xcascade_xstage1_gnp xcolumn.xstrip.xcascade_xstage1_gpp
++ xcolumn.xstrip.xcascade_xstage1_snp xcolumn.xstrip.xcascade_xstage1_spp xcolumn.xstrip.xcascade_s1p
++ xcolumn.xstrip.xcascade_xstage2_gnp xcolumn.xstrip.xcascade_xstage2_gpp xcolumn.xstrip.xcascade_s2p
++ xcolumn.xstrip.xcascade_s3p xcolumn.xstrip.outp
   let t_test = t_first + conversions[term] * t_period + instants[term]
   let t_first_reference = t_first + first_reference * t_period + instants[term]
   let t_last_reference = t_first + last_reference * t_period + instants[term]

@@ -8,7 +8,7 @@ Lodix untrimmed offset at mid-code
 .param period = 2u
 .param half_tick = 125n
 .param first_conversion = 1u
-.param trim_span = 9.4m
+.param trim_span = 8.0m
 .param nominal_factor = 0.118
 
 * Supplies and bench levels

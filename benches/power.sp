@@ -8,7 +8,7 @@ Lodix column power with the synthesized logic
 .param period = 2u
 .param half_tick = 125n
 .param first_conversion = 1.05u
-.param trim_span = 9.4m
+.param trim_span = 8.0m
 .param column_step = 1m
 .param pixel_gain = 0.118
 

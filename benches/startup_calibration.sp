@@ -13,7 +13,7 @@ Lodix calibration after power-up
 .param cal_step = 500u
 .param test_step = 1m
 .param nominal_factor = 0.118
-.param trim_span = 9.4m
+.param trim_span = 8.0m
 
 * Supplies and bench levels, ramped from zero together
 vdd vdd_source 0 pwl(0 0 {ramp_start} 0 {ramp_end} {vdd})

@@ -10,7 +10,7 @@ Lodix strip gain from its input to the comparator input
 .param warmup = 4
 .param conversions = 'warmup + 2'
 .param column_level = 1.0
-.param trim_span = 9.4m
+.param trim_span = 8.0m
 
 * Supplies and bench levels
 vdd vdd_source 0 {vdd}

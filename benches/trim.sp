@@ -7,8 +7,8 @@ Trim array steps referred to the column
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpre vpre 0 {vpre}
-vlo vtrim_lo 0 {vpre-4.7m}
-vhi vtrim_hi 0 {vpre+4.7m}
+vlo vtrim_lo 0 {vpre-4.0m}
+vhi vtrim_hi 0 {vpre+4.0m}
 
 * step through the codes
 * The conversions use codes 0, 31, 32, 33 and 63, then 32 with the half unit, then 1, 2, 4, 8 and 16.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and its fix, in the order the failures were met. All runs are
-schematic simulations at the corner named.
+schematic simulations at the corner named, except those under Strip layout, which simulate the
+extracted strip.
 
 CTA stage and cascade
 ---------------------
@@ -294,3 +295,34 @@ Short gate hold stored the bias kick
    peak of their kick, and the two sides' holds sampled it differently. Two series 0.42/9.75 PMOS now end
    the hold at 31, 40 and 25 ns at tt, ss_cold and ff_hot, and a 0.42/4 inverter input on the reset ramp
    opens the Ct resets at 43, 63 and 34 ns. Eight ff_hot samples then lay within -0.46 to +0.64 mV.
+
+Strip layout
+------------
+
+Drawn wiring cut the cascade gain by 2.8 times
+   The first extracted strip kept the schematic's sizes and lost most of its gain. The gain bench at tt
+   read 67.6 V/V against 188.6 V/V on the schematic, and the strip bench 93 to 146 V/V over the three
+   corners. Each stage's gain is about f Ct/Co, and the drawn outputs added 47, 29 and 25 fF a side to
+   stages 1 to 3 and about 10 fF to stage 4, against 4 fF estimated. The loss was 0.75 to 0.8 at every
+   stage. Stage 1's 5 um pads, which only set its gain near 4.7, are gone, because its wiring now loads
+   it as much. Ct of stages 2 and 3 grew from 16 to 18 um a side and Ct of stage 4 from 5.8 to 6.6 um.
+   The extracted gain is then 162.0, 193.0 and 135.1 V/V at tt, ss_cold and ff_hot in the gain bench.
+
+Trim LSB grew with the drawn array
+   The extracted trim array adds about 100 fF of wiring to each input, which lowers the input division
+   from 0.649 to 0.622 at tt. With the trim levels 9.4 mV apart, the trim LSB through the pixel path read
+   115.0, 123.0 and 105.9 uV at tt, ss_cold and ff_hot. The levels are now 8.0 mV apart, which gives
+   97.9, 104.7 and 90.1 uV. The largest code step at ss_cold, between codes 47 and 48, fell only from 152.4
+   to 135.7 uV, so part of it does not scale with the levels.
+
+Labels lifted to the wrong place
+   The first strip script read a child's label with findlabel and took the box that Magic reported,
+   but it mixed Magic's internal units with lambda, and a missed label left the box where it was. Every
+   control label landed up to 9.8 mm above the strip. The script now clears the box first, fails when
+   it stays empty, and converts internal units to microns.
+
+Inner nets renamed by extraction
+   With the strip drawn, the gain and noise benches lost every probe inside it, because the extracted
+   strip names a net xcascade_s1p where the schematic has xcascade.s1p, and signoff did not rename
+   these probes, which reach the strip through the column's instance. The benches now use the
+   extracted names.

@@ -21,7 +21,4 @@ xcomparator outp outn strobe dout vdd vss comparator
 xtrim inp inn vtrim_lo vtrim_hi on5 on4 on3 on2 on1 on0 off5 off4 off3 off2 off1 off0 half_on half_off
 + step step_b vdd vss trim
 
-* estimated wiring, replaced by extraction once the strip is drawn
-cwire_outp outp vss 3f
-cwire_outn outn vss 3f
 .ends strip
