@@ -6,7 +6,8 @@ calculation against the specification and its locked limits. The first plan, a s
 four-stage cascade clocked at 8 MHz, failed on the cases below and was changed. A second reading of
 the revised plan added cases 11 to 13. The first transistor cut was then reviewed with its netlists
 and recorded runs (cases 14 to 21), and the plan revised for it was reviewed again (cases 22 to 26).
-Cases 27 to 29 were read off the first cut's waveforms and runs. Each row gives the failing case, its
+Cases 27 to 29 were read off the first cut's waveforms and runs, and case 30 off the first extracted
+strip. Each row gives the failing case, its
 severity, the fix, and
 the test or run that covers it now. A bench named here runs under ``signoff sim signoff/lodix.toml
 BENCH`` and, at every corner, under ``signoff run``. Where the covering test is not built yet, the
@@ -74,15 +75,18 @@ row says so and the item stands in ``signoff/pending``.
      - moderate
      - A 4 uA column sink (its current is outside the power row), a time constant near 25 ns, the trim
        step delayed to match, and a half-LSB unit that centres the trip after calibration.
-     - gain bench, trim LSB through the pixel path: 108.7, 117.8 and 98.3 uV at tt, ss_cold and ff_hot
-       against the project's own row of 90 to 110 uV; open at ss_cold
+     - gain bench, trim LSB through the pixel path, against the project's own row of 90 to 110 uV: 97.9,
+       104.7 and 90.1 uV at tt, ss_cold and ff_hot with the extracted strip and the trim levels 8.0 mV
+       apart (commit 91094a2)
    * - 7
      - Kind models runs no DRC, LVS or extraction, so rows marked as extracted could pass on
        schematics.
      - serious
      - The strip gets its layout key in the configuration, so every column row simulates its
        extraction, and a configuration of kind analog holds the strip alone to DRC, LVS and gain.
-     - not built yet: the strip is not drawn, and the item stands in ``signoff/pending``
+     - ``signoff run signoff/strip.toml``: DRC and LVS clean on commit 91094a2, and every column row of
+       ``signoff/lodix.toml`` simulates the extracted strip. The strip's gain row stays open, because its
+       bench holds the undrawn column around the strip.
    * - 8
      - At ss, -40 C and 1.62 V the comparator's input common mode could fall to 0.51 V, where a
        StrongARM needs about 70 ns, more than the 62.5 ns before the decision was held.
@@ -120,8 +124,8 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - The gain bench measures the trip change between codes 15 and 16, 31 and 32, and 47 and 48 near
        balance, each required to be at most 130 uV. The coupling itself is a layout matter.
-     - the project's own row code_step on the gain bench: 63.3, 75.9 and 69.6 uV at tt, ss_cold and
-       ff_hot, on the schematic; on the extracted strip once it is drawn
+     - the project's own row code_step on the gain bench, with the extracted strip: 119.9, 135.7 and
+       108.4 uV at tt, ss_cold and ff_hot on commit 91094a2; open at ss_cold, between codes 47 and 48
    * - 13
      - The search can start before the bias has settled. With reset released 1 us after the supply
        is good, the stages do not amplify, the MSB is dropped, and a 0 mV step reads 1 until the
@@ -163,10 +167,13 @@ row says so and the item stands in ``signoff/pending``.
      - Closing the gate holds kicks VBN and VBP just before the holds sample them, which lengthens the
        devices' approach to subthreshold and couples each stage to the others' history.
      - moderate
-     - Not fixed yet. The gates are still parked at the rails, so the kick remains. The holds now close
-       for about 7 ns at tt, which the gates need to settle. At ss_cold vbp still creeps by 17, 8, 5 and
-       3 mV over the first conversions after the bench starts.
-     - gain bench, VBN and VBP at each hold opening: not printed yet; open
+     - Not fixed yet. The gates are still parked at the rails, so the kick remains. The holds close for
+       about 30 ns, and the bias lines have not recovered when they open: against their level 2 ns
+       before each hold closed, VBN is 42, 33, 32 and 25 mV low and VBP 52, 31, 28 and 22 mV high at
+       stages 1 to 4 at tt, and within 3 mV of that at ss_cold and ff_hot. At ss_cold vbp still creeps
+       by 17, 8, 5 and 3 mV over the first conversions after the bench starts.
+     - gain bench, which prints VBN and VBP at each hold opening (``signoff sim signoff/lodix.toml gain``
+       on commit 09578b1 at each corner); open
    * - 18
      - The noise bench referred each test charge through a capacitance taken from a voltage jump on a
        2 ns grid and through the gain of a step at half-tick 1, so an unstored gate read 1.0 to 1.3
@@ -201,9 +208,12 @@ row says so and the item stands in ``signoff/pending``.
      - The trim LSB through the pixel path is 117.8 uV at ss_cold, because the column settles with a
        time constant near 80 ns while the trim step is delayed by about 25 ns.
      - moderate
-     - Not fixed yet. The trim step still rises about 25 ns after step_in at tt (35 ns at ss_cold)
-       through a series-PMOS ramp.
-     - the project's own row trim_lsb on the gain bench; open at ss_cold in ``signoff/pending``
+     - Not fixed in the circuit. The trim step still rises about 25 ns after step_in at tt (35 ns at
+       ss_cold) through a series-PMOS ramp. The extracted array raised the LSB by about 7%, and the trim
+       levels are now 8.0 mV apart instead of 9.4 mV, which brings every corner within 90 to 110 uV but
+       leaves the ss_cold to ff_hot spread of about 15%.
+     - the project's own row trim_lsb on the gain bench: met at every corner with the extracted strip
+       (commit 91094a2), with ff_hot at 90.1 uV
    * - 22
      - A precharge of about 600 ns raises x = tp/Tf of stage 1 from 0.10 to 0.45, which raises its
        transfer noise and lowers its transfer fraction, so the noise stays near 136 uV at tt even with
@@ -222,7 +232,8 @@ row says so and the item stands in ``signoff/pending``.
        which at ss_cold lengthens the stage 1 NMOS's approach to subthreshold about 3.7 times and drops
        the gain toward 96 V/V.
      - serious
-     - Not fixed yet, as case 17. The cascade gain at ss_cold is above 200 V/V with the present sizes.
+     - Not fixed yet, as case 17. The cascade gain at ss_cold is 230.3 V/V with the present sizes, so
+       the kick costs no gain row.
      - gain bench at every corner
    * - 25
      - At ss_cold a W/L near 10 does not bring stages 2 to 4 into subthreshold within their half-tick.
@@ -240,15 +251,18 @@ row says so and the item stands in ``signoff/pending``.
      - When stage 1's holds close, VBN falls from 0.69 to 0.64 V and VBP rises from 0.735 to 0.80 V,
        and the holds open about 27 ns later at those levels (cases 17 and 24, seen in waveforms).
      - serious
-     - As cases 17 and 24.
-     - gain bench, VBN and VBP at each hold opening
+     - As cases 17 and 24. Not fixed yet: stage 1's holds still open with VBN 42 mV low and VBP 52 mV
+       high at tt.
+     - gain bench, VBN and VBP at each hold opening; open
    * - 28
      - The NMOS and PMOS tails do not balance. Over stage 1's window its outputs drift up by about
        120 mV in common mode, and any side-to-side mismatch of that net tail becomes offset.
      - serious
      - Measured in a diagnostic deck, not changed: at tt each stage's outputs drift 40 to 70 mV over its
        window and the two sides' tails agree within a few tenths of a millivolt, so the drift was not
-       the cause of the offset. The gain bench does not print the drift yet.
+       the cause of the offset. The gain bench prints each stage's drift from release to freeze: 67,
+       46, 40 and 45 mV at tt, 67, 26, 28 and 30 mV at ss_cold, and 45, 52, 53 and 66 mV at ff_hot
+       (commit 09578b1).
      - gain bench, each stage's common-mode drift
    * - 29
      - The column bench's ``reset`` dropped its ``save`` list, so its second transient kept every node,
@@ -258,3 +272,13 @@ row says so and the item stands in ``signoff/pending``.
        reset, sets the step scale and resumes the same transient. Benches that reset save again after
        it.
      - every bench prints its memory; README's cost table
+   * - 30
+     - The extracted strip's wiring loads each stage output. Stages 1 to 3 gained 47, 29 and 25 fF a side
+       and stage 4 about 10 fF, against the 3 to 4 fF estimated, and the cascade gain fell from 188.6 to
+       67.6 V/V at tt.
+     - serious
+     - Stage 1 loses its 5 um pads, whose load the wiring now gives, Ct of stages 2 and 3 grows from 16
+       to 18 um a side and Ct of stage 4 from 5.8 to 6.6 um. The p and n lines stay 2 um apart, which
+       leaves 3 to 6 fF between them.
+     - gain bench with the extracted strip: 162.0, 193.0 and 135.1 V/V at tt, ss_cold and ff_hot
+       (commit 91094a2)

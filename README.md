@@ -21,67 +21,94 @@ generator feeds the column sinks and the CTA gate hold levels. The logic sequenc
 
 ## Results
 
-Every figure below is from a schematic simulation, made by `signoff run signoff/lodix.toml` on commit
-e75141d, unless its row names another run. No layout is drawn yet, so no figure is extracted. The
-untrimmed offset is taken at code 32 before trim, and every other column figure after calibration.
+Every figure below is made by `signoff run signoff/lodix.toml` and `signoff run signoff/strip.toml` on
+the sources of commit 91094a2, unless its row names another run. The strip (trim array, CTA cascade and
+comparator) is simulated as extracted from its layout, capacitance only. The bias generator, input,
+column sinks, drivers and logic are simulated as schematics, because the specification draws the strip
+alone, so signoff labels every row "met on the schematic". The untrimmed offset is taken at code 32
+before trim, and every other column figure after calibration.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners, correct decisions | 32 of 32 | 32 | 32 | 32 | met |
 | calibration_length, conversions | at most 32 | 28 | 28 | 28 | met |
-| trip_point, uV after calibration | 350 to 650 | 485.4 | 527.2 | 437.7 | met |
-| cascade_gain, V/V | at least 120 | 188.6 | 230.3 | 160.8 | met |
-| untrimmed_offset, uV, least and greatest of 30 samples | within +-1900 | -643 to +610 | -1244 to +806, 3 samples without a value | -901 to +636 | open |
-| offset_spread, uV, one sigma (stretch) | at most 400 | 306 | 478 of 27 samples | 389 | open |
-| noise, uV rms (estimate) | at most 120 | 265.9 | | 302.4 | open |
-| power, uW | at most 12 | 11.72 | | | met |
+| trip_point, uV after calibration | 350 to 650 | 520.4 | 453.6 | 474.8 | met |
+| cascade_gain, V/V | at least 120 | 162.0 | 193.0 | 135.1 | met |
+| untrimmed_offset, uV, least and greatest of 30 samples | within +-1900 | -1090 to +551 | -1622 to +1144, 7 samples without a value | -808 to +1067 | open |
+| offset_spread, uV, one sigma (stretch) | at most 400 | 350 | 579 of 23 samples | 383 | open |
+| noise, uV rms (estimate) | at most 120 | 280.0 | | 334.6 | open |
+| power, uW | at most 12 | 10.65 | | | met |
 | bias_startup_time, us | at most 20 | 3.87 | 4.52 | 3.24 | met |
 | bias_startup_current, uA | at least 0.5 | 4.19 | 2.96 | 5.54 | met |
-| code_step, uV (own row) | at most 130 | 107.3 | 126.6 | 97.4 | met |
-| trim_lsb, uV (own row) | 90 to 110 | 107.8 | 116.95 | 97.8 | open |
-| trip_point_tight, uV (stretch) | 400 to 600 | 485.4 | 527.2 | 437.7 | met |
+| strip_gain, V/V, strip alone (signoff/strip.toml) | at least 120 | 275.1 | 340.2 | 222.8 | open |
+| code_step, uV (own row) | at most 130 | 119.9 | 135.7 | 108.4 | open |
+| trim_lsb, uV (own row) | 90 to 110 | 97.9 | 104.7 | 90.1 | met |
+| trip_point_tight, uV (stretch) | 400 to 600 | 520.4 | 453.6 | 474.8 | met |
 | model_trip, logic, flow rows | | not built | | | open |
 
-All three calibrations end at code 36. The three ss_cold samples without a value are 15, 20 and 27.
-The offset bench starts cold, and vbp still creeps by 17, 8, 5 and 3 mV over the first conversions at
-ss_cold, so their three conversions do not give a linear pair within 100 to 400 V/V. The power figure
-counts the energy that vdd, the logic's supply, vpre and the trim levels deliver.
+All three calibrations end at code 36. The seven ss_cold samples without a value are 1, 10, 17, 23, 26,
+28 and 29. Their three conversions do not give a linear pair within 100 to 400 V/V, because the first
+conversion leaves the comparator input far from balance. The strip gain is met on the extracted strip,
+but its bench holds the undrawn column around the strip, so the row stays open in `signoff/pending`.
+The power figure counts the energy that vdd, the logic's supply, vpre and the trim levels deliver:
+8.41 uW for the analog supply (3.22 uW static), 2.20 uW for the logic and 0.20 uW for the clock.
 
 Noise terms from the same run, input-referred in uV rms:
 
 | Term | tt | ff_hot |
 |---|---|---|
-| stage 1 transfer (Ct 1.5 pF, x = 0.44) | 237.7 | 271.3 |
-| stages 2 to 4 transfer | 65.1 | 78.7 |
-| stage 2 gate holds | 68.6 | 76.7 |
-| stage 1 output release | 54.4 | 60.1 |
+| stage 1 transfer (Ct 1.5 pF, x = 0.44) | 255.3 | 306.9 |
+| stage 2 gate holds | 66.6 | 77.9 |
+| stages 2 to 4 transfer | 57.1 | 71.4 |
+| stage 1 output release | 56.7 | 66.5 |
 | column sinks | 40.8 | 39.4 |
-| stage 2 output release | 20.0 | 21.9 |
-| stage 1 gate holds, NMOS and PMOS | 6.1 and 8.0 | 3.0 and 5.2 |
-| all other terms | below 6 | below 7 |
-| total | 265.9 | 302.4 |
+| stage 2 output release | 19.7 | 22.1 |
+| stage 1 gate holds, NMOS and PMOS | 7.2 and 9.7 | 3.6 and 6.1 |
+| all other terms | below 7 | below 8 |
+| total | 280.0 | 334.6 |
 
-The pixel's own noise (177.0 uV at tt) is printed by the bench and left out of the total, because the
+The pixel's own noise (176.9 uV at tt) is printed by the bench and left out of the total, because the
 pixel is the signal source.
 
 ## Bench cost
 
 From the same run, on 8 cores with other simulations beside it. CPU is ngspice's analysis time, memory
-its program size at the end of the run.
+its largest program size.
 
 | Bench | Conversions | Accepted timepoints | CPU, s | Memory, MB |
 |---|---|---|---|---|
-| column, each corner | 63 | 138,051 to 145,415 | 1039 to 1044 | 418 |
-| offset, each of 90 samples | 3 | about 4,100 | 32 to 41 on average, at most 49 | 394 |
-| gain, each corner | 19 | about 35,900 | 220 to 226 | 401 |
-| noise, tt and ff_hot | 13 | about 15,300 | 129 to 133 | 546 |
-| power, tt | 2 | 5,098 | 336 | 1644 |
-| startup, each corner | 0 | about 8,070 | 2 | 55 |
+| column, each corner | 63 | 125,709 to 129,265 | 816 to 838 | 845 |
+| offset, each of 90 samples | 3 | about 3,600 | 29.6 on average, at most 54.7 | 407 |
+| gain, each corner | 19 | about 33,300 | 180 to 200 | 415 |
+| noise, tt and ff_hot | 13 | about 13,600 | 101 to 119 | 568 |
+| power, tt | 2 | 4,841 | 251 | 1659 |
+| startup, each corner | 0 | about 8,070 | 1.2 to 1.3 | 61 |
+| strip, each corner | 6 | 10,824 to 11,005 | 65 to 84 | 402 |
 
-The whole run took 115 CPU-minutes and 19.7 minutes of wall time. A column run at tt on a quieter machine, with
-the drivers before their holds were lengthened, took 565 CPU-seconds, so the figures above include the
-slowdown of a full machine. The power bench is over its 1 GB memory budget, because the synthesized logic adds about
-1800 MOS, and stands in `signoff/pending`.
+The two sign-off runs, with their two planted faults, took about 24 minutes of wall time. The power
+bench is over its 1 GB memory budget, because the synthesized logic adds about 1800 MOS, and stands
+in `signoff/pending`.
+
+## Strip layout
+
+The strip is one column of blocks 60 um wide and 283 um tall (16,983 um2), drawn by layout/strip.tcl
+from the block scripts beside it. From the bottom it holds the trim array (78 um), CTA stages 1 to 4
+(71, 37, 37 and 18 um) and the comparator (14 um). The differential signal runs up the middle on two
+met2 lines at x = 29 and 31 um, and each stage's outputs continue as the next stage's inputs. vdd and
+vss run as met2 straps along both edges. Every control and bias line crosses its block on met1 and is
+labelled at the left edge, where the drivers sit. Each stage has its own vbn, vbp and vpre lines, which
+the level above joins.
+
+Each block draws its n side as the mirror image of its p side about the centre line. The trim array
+places each side's 1.85 um units in a grid of 9 by 16, whose inner 7 by 14 are active and point
+symmetric, so every bit above bit 0 has its centroid at the centre, and a ring of dummy units tied to
+vss surrounds it. The comparator's input pair shares one diffusion with a shorted dummy gate at each
+end. DRC (Magic's full rules and the kit's KLayout deck, antennas and density not run) and LVS
+(223 devices, 67 ports) are clean in the same run.
+
+![Strip layout, trim at the bottom and comparator at the top](doc/strip_layout.png)
+
+The picture is generated by `make layout-plot` (scripts/layout_plot.py) from the built layout.
 
 ## Other recorded runs
 
@@ -99,8 +126,8 @@ bench is 179 to 204 V/V, and the nominal trip at code 32 lies within 4.3 uV.
 
 ## Getting started
 
-You need the tools of a SKY130 analog flow on your PATH (xschem, ngspice with d_cosim, Verilator, Icarus
-Verilog, Yosys with read_slang), `PDK_ROOT` pointing at a SKY130A install, Python 3 with pytest, and
+You need the tools of a SKY130 analog flow on your PATH (xschem, ngspice with d_cosim, Magic, Netgen,
+KLayout with its Python module, Verilator, Icarus Verilog, Yosys with read_slang), `PDK_ROOT` pointing at a SKY130A install, Python 3 with pytest, and
 `signoff`, the project's sign-off tool. Only a `signoff run` that ends in SIGNOFF PASS is signed off.
 Anything else, SIGNOFF OPEN included, leaves the items in `signoff/pending` open.
 
@@ -116,8 +143,9 @@ Run the project's own tests:
 make test
 ```
 
-`make` alone builds the leaf netlists from xschem, the Verilator library that d_cosim loads, and the logic
-synthesized to sky130_fd_sc_hd cells, in Verilog and in SPICE. CI runs `.ci/run`, which builds from source,
+`make` alone builds the leaf netlists from xschem, the strip layout from Magic Tcl (build/layout/strip.gds),
+the Verilator library that d_cosim loads, and the logic synthesized to sky130_fd_sc_hd cells, in Verilog
+and in SPICE. `make layout-plot` renders doc/strip_layout.png from the built layout with KLayout. CI runs `.ci/run`, which builds from source,
 runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 `make reltol` runs the trip point at code 32 and the cascade gain with reltol ten times tighter, at tt and
 ss_cold. `make crossings` runs the block benches at the crossings of the supply, temperature and passive
@@ -130,7 +158,7 @@ ranges, and `make startup-calibration` runs a calibration from a supply ramp. Th
 | vdd, vss | supply | 1.62 to 1.98 V |
 | col, colref | input | pixel column and dark reference column |
 | vpre | input | vdd/2, precharge level of the inputs and stage outputs |
-| vtrim_lo, vtrim_hi | input | trim levels, 9.4 mV apart about vdd/2 |
+| vtrim_lo, vtrim_hi | input | trim levels, 8.0 mV apart about vdd/2 |
 | clk | input | 4 MHz, 50% duty cycle; a conversion is 16 half-ticks of 125 ns |
 | rst_n | input | active low; must stay low for at least 20 us after the supply is final |
 | cal_bypass, code_in[5:0] | input | load code_in instead of calibrating |
@@ -170,14 +198,15 @@ from skewed inverters and two short series-PMOS ramps, with no RC ramp.
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf cells: bias, column_sink, input, trim, cta, comparator, stage_driver, column_driver |
+| `xschem/` | leaf cells: bias, column_sink, input, trim, trim_driver, cta, comparator, stage_driver, column_driver |
+| `layout/` | Magic Tcl of the strip: the trim array, the CTA stage, the comparator, and the script that stacks them |
 | `spice/` | hand-written levels above the leaves: cascade, drivers, strip, column |
 | `rtl/` | column logic and its d_cosim wrapper |
 | `benches/` | ngspice testbenches and the bench models of the pixel and the phases |
 | `scripts/` | netlisting, logic to SPICE, and the figures of the column and noise benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | the project's own tests |
-| `doc/` | design review table and failure notes |
+| `doc/` | design review table, failure notes and the strip layout picture |
 
 The leaf schematics are the source. Edit them in xschem and run `make netlists`. Repeated units are drawn
 as instance arrays (the column sink's MS[3:0]), and xschem names each member with brackets (XMS[3]).
