@@ -9,7 +9,7 @@ RTL := rtl/column_logic.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout layout-plot cosim synth column test reltol crossings startup-calibration clean
+.PHONY: all netlists layout layout-plot datasheet-plots cosim synth column test reltol crossings startup-calibration clean
 
 all: netlists layout cosim synth
 
@@ -41,6 +41,10 @@ build/layout/strip.gds: layout/strip.tcl layout/trim.tcl layout/cta.tcl layout/c
 layout-plot: build/layout/strip.gds
 	python3 scripts/layout_plot.py build/layout/strip.gds doc/strip_layout.png \
 	  --layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# Datasheet curves from the last sign-off run of signoff/lodix.toml, committed in doc/
+datasheet-plots:
+	PYTHONPATH=scripts python3 scripts/datasheet_plots.py build/signoff/lodix/spec doc
 
 # Verilator library for d_cosim
 # vlnggen names its library after a .v source, so the .sv build is renamed afterwards.

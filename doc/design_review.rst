@@ -282,3 +282,13 @@ row says so and the item stands in ``signoff/pending``.
        leaves 3 to 6 fF between them.
      - gain bench with the extracted strip: 162.0, 193.0 and 135.1 V/V at tt, ss_cold and ff_hot
        (commit 91094a2)
+   * - 31
+     - A slip that swaps trim bits 0 and 1 in the trim driver (its inverter array's gate bus written
+       off3,off2,off0,off1) passes the gain bench unchanged. Its codes 0, 15, 16, 31, 32, 47, 48 and 63
+       all hold bits 0 and 1 equal, so trim_lsb and code_step read exactly as without the slip (97.87
+       uV and 119.94 uV at tt, in a run on a patched copy).
+     - moderate
+     - Not fixed. Only the column bench's calibration passes through codes whose bits 0 and 1 differ,
+       and it costs about 14 CPU-minutes a corner as a fault run. A code pair such as 33/34 in the gain
+       bench would cover it.
+     - none yet; open

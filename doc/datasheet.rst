@@ -1,0 +1,224 @@
+Lodix column readout
+====================
+
+Lodix turns a step on a pixel column line into one bit, at 500 kS/s, for a photon-counting image
+sensor in SKY130. A fall of 1 mV on the column reads 1 and no fall reads 0. A start-up calibration
+places the trip point at 500 uV, half-way between the two, so the column needs no trimming at test.
+
+The column blocks the pixel's DC level with a pair of 1.5 pF input capacitors, amplifies the step in
+four fully differential charge-transfer amplifiers (CTAs) that run one after another, and decides it
+in a clocked latch comparator. A 6-bit twin MIM trim array injects a purely differential charge at the
+first stage's inputs. The column logic sequences every phase from a 4 MHz clock and searches the trim
+code at start-up.
+
+::
+
+    pixel column ─┬─ Cb+ 1.5 pF ─┬─ inp ─┐   ┌──────┐ ┌──────┐ ┌──────┐ ┌──────┐  ┌────────────┐
+    column sink ──┘   vpre switch┤       ├──►│ CTA1 ├►│ CTA2 ├►│ CTA3 ├►│ CTA4 ├─►│ comparator ├─► dout
+                      trim array ┤       │   └──────┘ └──────┘ └──────┘ └──────┘  └─────┬──────┘
+    reference column ─ Cb- 1.5 pF┴─ inn ─┘        ▲ switch drivers                       │
+    bias generator ─► column sinks, vbn, vbp      │                                      ▼
+    clk, rst_n ─────► sequencer and calibration search (SystemVerilog) ─► phases, trim code
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - col, colref
+     - input
+     - pixel column and dark reference column
+   * - vpre
+     - input
+     - vdd/2, precharge level of the inputs and stage outputs
+   * - vtrim_lo, vtrim_hi
+     - input
+     - trim levels, 8.0 mV apart about vdd/2
+   * - clk
+     - input
+     - 4 MHz, 50% duty cycle; a conversion is 16 half-ticks of 125 ns
+   * - rst_n
+     - input
+     - active low; hold it low for at least 20 us after the supply is final
+   * - cal_bypass, code_in[5:0]
+     - input
+     - load code_in instead of calibrating
+   * - dout
+     - output
+     - decision of the previous conversion, valid from 300 ns after half-tick 0 until the next
+       half-tick 0
+   * - cal_busy, cal_done
+     - output
+     - calibration state; apply the 500 uV calibration step while cal_busy is high
+   * - trim[5:0]
+     - output
+     - trim code in use
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Corner names
+   * - supply
+     - 1.62 to 1.98 V
+     - ss_cold at 1.62 V, tt at 1.8 V, ff_hot at 1.98 V
+   * - temperature
+     - -40 to 85 C
+     - ss_cold at -40 C, tt at 27 C, ff_hot at 85 C
+   * - process and passives
+     - ss with high resistance and capacitance, tt, ff with low
+     - as above
+   * - clock
+     - 4 MHz, both edges used
+     -
+
+Timing
+------
+
+A conversion is 16 half-ticks of 125 ns. The pixel steps at half-tick 1 and returns at half-tick 8.
+Stage 1 is reset at half-tick 11 and precharged from half-tick 12 until its release at half-tick 1.
+Each later stage is reset, precharged and released in three half-ticks as the stage before it is
+frozen and shorted. Stage 4 is frozen and the comparator strobed at half-tick 0, and the logic reads
+the decision at half-tick 14. After reset release the search takes 28 conversions (56 us): each of the
+six bits is decided by a majority of three conversions, the upper neighbour of the result is retried,
+and every trial code stands for four conversions because a decision is read one conversion late. Keep
+the 500 uV calibration step on the column while cal_busy is high. After calibration the half-LSB unit
+is enabled, which centres the trip. With cal_bypass set, code_in is used as it is and the half-LSB
+unit stays off.
+
+Results
+-------
+
+Every figure below comes from ``signoff run signoff/lodix.toml`` and ``signoff run signoff/strip.toml``
+on the sources of commit 91094a2. The strip (trim array, CTA cascade and comparator) is the extracted
+layout, capacitance only. The bias generator, input, column sinks, drivers and logic are schematics,
+because only the strip is drawn. The untrimmed offset and its spread are taken before trim, at code 32
+with the half-LSB unit off. Every other column figure is taken after calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 14 12 14
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - correct decisions of 32 (0 mV and 1 mV), after trim
+     - 32
+     - 32
+     - 32
+     - 32
+     - met
+   * - calibration length, conversions
+     - at most 32
+     - 28
+     - 28
+     - 28
+     - met
+   * - trip point after trim, uV
+     - 350 to 650
+     - 520.4
+     - 453.6
+     - 474.8
+     - met
+   * - cascade gain, V/V
+     - at least 120
+     - 162.0
+     - 193.0
+     - 135.1
+     - met
+   * - untrimmed offset before trim, uV, 30 mismatch samples
+     - within +-1900
+     - -1090 to +551
+     - -1622 to +1144, 7 without a value
+     - -808 to +1067
+     - open
+   * - offset spread before trim, uV, one sigma
+     - at most 400 (stretch)
+     - 350
+     - 579
+     - 383
+     - open
+   * - input-referred noise, uV rms (estimate)
+     - at most 120
+     - 280.0
+     -
+     - 334.6
+     - open
+   * - power, uW, without the column sink current
+     - at most 12
+     - 10.65
+     -
+     -
+     - met
+   * - bias start-up time, us
+     - at most 20
+     - 3.87
+     - 4.52
+     - 3.24
+     - met
+   * - strip gain, V/V, strip alone
+     - at least 120
+     - 275.1
+     - 340.2
+     - 222.8
+     - open
+   * - trim LSB through the pixel path, uV
+     - 90 to 110
+     - 97.9
+     - 104.7
+     - 90.1
+     - met
+   * - largest step between adjacent codes, uV
+     - at most 130
+     - 119.9
+     - 135.7
+     - 108.4
+     - open
+
+Open rows stand in the project's pending list with their reasons. The seven ss_cold samples without a
+value give no linear pair of conversions within 100 to 400 V/V. The strip gain is measured on the
+extracted strip but in a bench that also holds the undrawn column around it. The noise is an estimate
+from .noise and sampled kT/C, because ngspice has no periodic noise analysis, and it is led by stage 1's
+transfer noise.
+
+The decisions and the comparator input at the strobe for steps of 400, 500 and 600 uV after
+calibration, from the column bench of the same run (filled markers read 1):
+
+.. image:: trip_decisions.png
+
+The untrimmed offset of each mismatch sample at each corner, from the offset bench of the same run:
+
+.. image:: offset_samples.png
+
+The noise terms at tt and ff_hot, from the noise bench of the same run:
+
+.. image:: noise_terms.png
+
+The three plots are generated by ``make datasheet-plots`` (scripts/datasheet_plots.py) from that run.
+
+Layout
+------
+
+The strip is 60 um wide and 283 um tall (16,983 um2). From the bottom it holds the trim array, CTA
+stages 1 to 4 and the comparator. The differential signal runs up the middle, vdd and vss run as met2
+straps along both edges, and every control and bias line crosses its block on met1 to the left edge,
+where the drivers sit. Each stage's vbn, vbp and vpre lines must be joined beside the strip. DRC and
+LVS are clean in the same run. The picture is generated by ``make layout-plot``.
+
+.. image:: strip_layout.png
