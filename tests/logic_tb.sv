@@ -31,7 +31,7 @@ module logic_tb;
 
   task automatic fail(input string message);
     failures++;
-    if (failures <= PRINTED) $display("  FAIL at %0t ns: %s", $time, message);
+    if (failures <= PRINTED) $display("  FAIL at %0d ns: %s", $time, message);
     if (failures == PRINTED) $display("  further failures are counted but not printed");
   endtask
 
