@@ -165,7 +165,7 @@ module logic_tb;
         phase_failures++;
         for (int index = 0; index < 22; index++)
           if (phases[index] !== expected[index])
-            fail($sformatf("half-tick %0d%s: %s is %b, expected %b", tick, rst_n ? "" : " in reset",
+            fail($sformatf("half-tick %0d, rst_n %b: %s is %b, expected %b", tick, rst_n,
                            phase_name(index), phases[index], expected[index]));
       end
     end
