@@ -111,8 +111,10 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - The half-LSB unit is always enabled after calibration, and after the last bit the search
        retries the result's upper neighbour by a majority of three, within the 32 conversions.
-     - ``tests/search_tb.sv`` loses the votes of a trial and still ends on the right code; the spread
-       of trips over many noisy calibrations needs the model, which is not built yet
+     - ``tests/search_tb.sv`` loses the votes of a trial and still ends on the right code;
+       ``tests/logic_tb.sv`` flips single votes, and calibrates the column model with 100 uV rms of
+       noise at four offsets and three seeds, each ending within 500 +- 150 uV; the spread of trips
+       over many noisy calibrations is not measured yet
    * - 12
      - Coupling from the trim control lines can open a gap between adjacent codes. With 30 uV per set
        bit and Voff = +535 uV, the search ends at code 31 with a trip of 285 uV, while every bench

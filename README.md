@@ -40,7 +40,8 @@ untrimmed offset is taken at code 32 before trim, and every other column figure 
 | code_step, uV (own row) | at most 130 | 107.3 | 126.6 | 97.4 | met |
 | trim_lsb, uV (own row) | 90 to 110 | 107.8 | 116.95 | 97.8 | open |
 | trip_point_tight, uV (stretch) | 400 to 600 | 485.4 | 527.2 | 437.7 | met |
-| model_trip, logic, flow rows | | not built | | | open |
+| model_trip and flow rows | | not built | | | open |
+| logic_bench and logic_reset, failures and unknown outputs | at most 0 | not in this run | | | open |
 
 All three calibrations end at code 36. The three ss_cold samples without a value are 15, 20 and 27.
 The offset bench starts cold, and vbp still creeps by 17, 8, 5 and 3 mV over the first conversions at
@@ -90,6 +91,7 @@ slowdown of a full machine. The power bench is over its 1 GB memory budget, beca
 | `make reltol` on commit 76bcd58 (the circuit of e75141d): trip at code 32 and cascade gain, reltol 1e-4 and 1e-5 | tt: trip 0.98 and 0.96 uV, gain 188.62 and 188.72 V/V; ss_cold: trip 5.61 and 5.53 uV, gain 230.33 and 230.56 V/V. The trip moves at most 0.1 uV and the gain 0.1%, within 10 uV and 1%, so the sign-off runs at 1e-4 |
 | `make startup-calibration` on commit e75141d: supply ramp, rst_n released 20 us after the supply is final | 28 conversions, code 36, 4 of 4 checked decisions correct, calibration step 489 uV on the column, 713 CPU-seconds |
 | `make crossings` on commit e75141d: bias, startup, comparator, drivers, trim, cascade, offset (no mismatch) and gain at four crossings | every block works; trim_lsb misses at ff_high_passives (119.8 uV) and ss_high_supply (119.9 uV) |
+| `signoff sim signoff/lodix.toml logic` on commit 6c6e5a4: logic bench and reset test in Icarus | 0 failures and 0 unknown outputs; 28 calibrations, 19,961 half-ticks checked against the phase table, 124 decisions checked |
 | comparator bench at ss_cold, first cut | decision 290 ns at vpre - 0.3 V and 0.55 ns at vpre + 0.3 V with 10 mV in, 5 of 5 correct |
 
 The crossings are ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, ss with low passives and ff with high
@@ -166,6 +168,54 @@ and the Ct resets open at about 43 ns (tt). The input holds open at the start of
 before the gate holds open, so their charge stays on the coupling capacitors. The delays come
 from skewed inverters and two short series-PMOS ramps, with no RC ramp.
 
+## Column model
+
+`model/column.sv` holds `column_model`, a real-number model of the column built around the same
+`rtl/column_logic.sv` that runs on the transistors. It has the column's logic ports, and a real input
+`column_fall_v` in place of the pixel column, which carries the fall of the column in volts (positive
+for a fall). Stage 1 samples the fall and the noise when it freezes at half-tick 7, against the trip
+point that the trim array stepped in at half-tick 1. Each later stage multiplies the output of the one
+before at its own freeze. The comparator decides 1 at the strobe when its input is at least zero, that
+is when the fall plus the noise reaches the trip point
+
+    trip = voff_v + (code - 32) x lsb_v (+ half_v with the half-LSB unit on)
+
+dout is unknown until 300 ns after each strobe, so a logic that reads it too early sees X. At the end
+of every calibration the model prints `code = N` and `trip_uv = X`, the trip point at the final code
+with the half-LSB unit as the logic leaves it.
+
+Every parameter can be set at run time by a plusarg of its own name (`vvp sim.vvp +voff_v=250e-6`).
+The defaults are round values near the typical corner, and a bench that needs a corner sets its own.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| division | 0.9 | column step to CTA input |
+| transfer1 to transfer4 | 0.45, 0.67, 0.67, 0.67 | transfer fraction of each stage |
+| ratio1 to ratio4 | 12, 5, 5, 5 | Ct/Co of each stage |
+| voff_v | 0 | untrimmed trip point at code 32 with the half-LSB unit off, V |
+| lsb_v | 100e-6 | trim LSB, V |
+| half_v | 50e-6 | half-LSB unit, V |
+| noise_v | 0 | input-referred noise, V rms |
+| seed | 1 | seed of the noise ($dist_normal) |
+
+The cascade gain is division times the product of transfer and ratio over the four stages (182.7 V/V
+with the defaults).
+
+## Logic bench
+
+`signoff sim signoff/lodix.toml logic` runs two Icarus benches around the model through
+`scripts/logic_bench.py`, and prints `failures` and `unknown_outputs`. `tests/logic_tb.sv` checks every
+phase output against the phase table at every half-tick, in reset and out of it. It calibrates offsets
+across +-1.9 mV without noise, where the trip must land in (450, 550] uV on the ideal code, and with
+100 uV rms of noise at three seeds, where it must land in (350, 650] uV. It also drives the code to both
+ends of the trim range, flips single votes, runs cal_bypass with two values of code_in, and resets the
+column in the middle of a conversion and in the middle of a calibration. `tests/logic_reset_tb.sv`
+samples every output of the logic every 5 ns from the second rising edge in reset, through two
+calibrations, and counts the outputs that are ever unknown.
+
+The planted fault `tests/faults/late_stage1_freeze.patch` freezes stage 1 one half-tick late, and the
+logic bench must fail on it.
+
 ## Sources
 
 | Folder | Content |
@@ -173,8 +223,9 @@ from skewed inverters and two short series-PMOS ramps, with no RC ramp.
 | `xschem/` | leaf cells: bias, column_sink, input, trim, cta, comparator, stage_driver, column_driver |
 | `spice/` | hand-written levels above the leaves: cascade, drivers, strip, column |
 | `rtl/` | column logic and its d_cosim wrapper |
+| `model/` | real-number model of the column around the column logic |
 | `benches/` | ngspice testbenches and the bench models of the pixel and the phases |
-| `scripts/` | netlisting, logic to SPICE, and the figures of the column and noise benches |
+| `scripts/` | netlisting, logic to SPICE, the figures of the column and noise benches, and the logic bench runner |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | the project's own tests |
 | `doc/` | design review table and failure notes |
