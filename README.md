@@ -244,6 +244,18 @@ calibrations, and counts the outputs that are ever unknown.
 The planted fault `tests/faults/late_stage1_freeze.patch` freezes stage 1 one half-tick late, and the
 logic bench must fail on it.
 
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, and the check named must
+fail on the copy while it passes on the project.
+
+| Patch in tests/faults/ | Slip | Caught by |
+|---|---|---|
+| release_driver_input.patch | the release driver's second inverter takes rel instead of release_b | cascade_gain (gain bench, every corner) |
+| bias_startup_gate.patch | the bias start-up transistor takes its gate from vn instead of xs | bias_startup_current (startup bench, every corner) |
+| stage3_copied_widths.patch | stage 3 is drawn with stage 2's device widths | LVS of the strip (signoff/strip.toml) |
+| late_stage1_freeze.patch | stage 1 is frozen one half-tick late | logic_bench |
+
 ## Sources
 
 | Folder | Content |
