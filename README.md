@@ -91,6 +91,7 @@ slowdown of a full machine. The power bench is over its 1 GB memory budget, beca
 | `make startup-calibration` on commit e75141d: supply ramp, rst_n released 20 us after the supply is final | 28 conversions, code 36, 4 of 4 checked decisions correct, calibration step 489 uV on the column, 713 CPU-seconds |
 | `make crossings` on commit e75141d: bias, startup, comparator, drivers, trim, cascade, offset (no mismatch) and gain at four crossings | every block works; trim_lsb misses at ff_high_passives (119.8 uV) and ss_high_supply (119.9 uV) |
 | comparator bench at ss_cold, first cut | decision 290 ns at vpre - 0.3 V and 0.55 ns at vpre + 0.3 V with 10 mV in, 5 of 5 correct |
+| `signoff sim signoff/lodix.toml flow` on commit 525561f: the logic through the stock ORFS flow on sky130hd, with 5% derates | setup slack 15.75 ns at ss_n40C_1v60, hold slack 0.104 ns at ff_n40C_1v95, 0 routing violations, 2.7 minutes |
 
 The crossings are ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, ss with low passives and ff with high
 passives. At all four the bias settles within 4.5 us, the comparator decides 5 of 5 (286 ns at the
@@ -122,6 +123,9 @@ runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending
 `make reltol` runs the trip point at code 32 and the cascade gain with reltol ten times tighter, at tt and
 ss_cold. `make crossings` runs the block benches at the crossings of the supply, temperature and passive
 ranges, and `make startup-calibration` runs a calibration from a supply ramp. They are too long for CI.
+`scripts/flow.sh` places and routes the logic with the kit's stock OpenROAD flow in `build/flow`, times
+it at the slow and the fast corner, and prints the worst slacks and the routing violations left. It
+stops with an error after 10 minutes.
 
 ## Column ports
 
@@ -173,6 +177,7 @@ from skewed inverters and two short series-PMOS ramps, with no RC ramp.
 | `xschem/` | leaf cells: bias, column_sink, input, trim, cta, comparator, stage_driver, column_driver |
 | `spice/` | hand-written levels above the leaves: cascade, drivers, strip, column |
 | `rtl/` | column logic and its d_cosim wrapper |
+| `flow/` | OpenROAD-flow-scripts configuration, constraints and timing script of the logic |
 | `benches/` | ngspice testbenches and the bench models of the pixel and the phases |
 | `scripts/` | netlisting, logic to SPICE, and the figures of the column and noise benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
