@@ -9,7 +9,7 @@ RTL := rtl/column_logic.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout layout-plot datasheet-plots cosim synth column test reltol crossings startup-calibration clean
+.PHONY: all netlists layout layout-plot datasheet-plots calibration-spread cosim synth column test reltol crossings startup-calibration clean
 
 all: netlists layout cosim synth
 
@@ -135,6 +135,17 @@ build/crossings/%.log:
 # Calibration from a supply ramp, with reset released 20 us after the supply is final
 startup-calibration: all
 	signoff sim signoff/lodix.toml startup_calibration --corner tt --out build/startup_calibration
+
+# Spread of the trimmed trip over 1000 seeded calibrations of the model at each corner, with the
+# parameters that the model bench reads from the transistors there
+SPREAD_CORNERS := tt ss_cold ff_hot
+
+calibration-spread: all
+	for corner in $(SPREAD_CORNERS); do \
+	  signoff sim signoff/lodix.toml model --corner $$corner --out build/calibration_spread/$$corner \
+	    > build/calibration_spread_$$corner.log 2>&1 || { tail -20 build/calibration_spread_$$corner.log; exit 1; }; \
+	done
+	python3 scripts/calibration_spread.py 'build/calibration_spread/{corner}/spec/model/{corner}/run.log'
 
 # Project tests
 test:
