@@ -107,32 +107,37 @@ def run_decks(jobs, folder):
     logs = {}
     waiting = list(jobs)
     running = {}
-    while waiting or running:
-        while waiting and len(running) < PARALLEL:
-            name, text = waiting.pop(0)
-            path = folder / f"{name}.sp"
-            path.write_text(text)
-            log = open(folder / f"{name}.log", "w")
-            print(f"model bench: running {name}", flush=True)
-            try:
-                running[name] = (subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                                  stderr=subprocess.STDOUT), log)
-            except OSError as error:
-                raise BenchError(f"{name}: ngspice can't run: {error}") from None
-        process_id, status = os.wait()
-        for name, (process, log) in list(running.items()):
-            if process.pid == process_id:
-                process.returncode = os.waitstatus_to_exitcode(status)
-                log.close()
-                del running[name]
-                text = (folder / f"{name}.log").read_text()
-                if process.returncode:
-                    for other, _ in running.values():
-                        other.kill()
-                    raise BenchError(f"{name}: ngspice exited with {process.returncode}, see {name}.log")
-                check_log(text, name)
-                logs[name] = text
-                print(f"model bench: {name} done, {analysis_seconds(text, name):.1f} s", flush=True)
+    try:
+        while waiting or running:
+            while waiting and len(running) < PARALLEL:
+                name, text = waiting.pop(0)
+                (folder / f"{name}.sp").write_text(text)
+                print(f"model bench: running {name}", flush=True)
+                with open(folder / f"{name}.log", "w") as log:
+                    try:
+                        running[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                                         stderr=subprocess.STDOUT)
+                    except OSError as error:
+                        raise BenchError(f"{name}: ngspice can't run: {error}") from None
+
+            # Collect whichever run ends first
+            process_id, status = os.wait()
+            name = next((name for name, process in running.items() if process.pid == process_id), None)
+            if name is None:
+                continue
+            process = running.pop(name)
+            process.returncode = os.waitstatus_to_exitcode(status)
+            text = (folder / f"{name}.log").read_text()
+            if process.returncode:
+                raise BenchError(f"{name}: ngspice exited with {process.returncode}, see {name}.log")
+            check_log(text, name)
+            logs[name] = text
+            print(f"model bench: {name} done, {analysis_seconds(text, name):.1f} s", flush=True)
+    finally:
+        # Stop the other runs after a failure
+        for process in running.values():
+            process.kill()
+            process.wait()
     return logs
 
 
@@ -141,8 +146,8 @@ def noise_results(text):
     try:
         table = noise_figures.read_table(text)
         result = noise_figures.figures(table)
-    except (noise_figures.TableError, KeyError, ZeroDivisionError) as error:
-        raise BenchError(f"noise table: {error}") from None
+    except (noise_figures.TableError, KeyError, ValueError, ZeroDivisionError) as error:
+        raise BenchError(f"the noise bench gives no noise figure: {error}") from None
 
     # Stage gains of the 1 mV pixel step, each stage's output over the one before
     lines = {quantity: noise_figures.reference_line(table, quantity) for quantity in noise_figures.QUANTITIES}
@@ -184,7 +189,7 @@ def run_model(parameters, folder):
     for line in log.splitlines():
         print(f"model: {line}", flush=True)
     if run.returncode or "FATAL" in log:
-        raise BenchError(f"vvp failed, see model.log")
+        raise BenchError("vvp failed, see model.log")
     return log
 
 
