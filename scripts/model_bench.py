@@ -63,7 +63,7 @@ def analysis_seconds(log, source):
 def check_log(log, source):
     """Fail on any ngspice error or failed measure."""
     for line in log.splitlines():
-        if re.search(r"\berror\b|\bfailed\b", line, re.IGNORECASE):
+        if re.search(r"\berror\b|\bfailed\b|\bfatal\b|aborted|timestep too small", line, re.IGNORECASE):
             raise BenchError(f"{source}: {line.strip()}")
 
 

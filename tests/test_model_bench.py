@@ -170,6 +170,8 @@ def test_error_in_log_fails():
     with pytest.raises(model_bench.BenchError):
         model_bench.check_log("Error: no such vector v(outp)\n", "offset")
     with pytest.raises(model_bench.BenchError):
+        model_bench.check_log("Fatal: Pclm = -0.00102272 is not positive.\n", "model_trip")
+    with pytest.raises(model_bench.BenchError):
         model_bench.analysis_seconds("timepoints = 3\n", "offset")
 
 
