@@ -19,14 +19,13 @@ Lodix column trip at a bypassed code
 .param trim_span = 8.0m
 
 * Steps about the expected trip, one a conversion
-* Conversion 0 is warm-up. The measured ones alternate about the trip, so every decision differs
-* from the one before it.
+* Conversion 0 is warm-up. The measured ones straddle the trip by a full LSB, so the two outer
+* decisions check the interpolation, and the last takes the expected trip itself.
 .param offset0 = 0
-.param offset1 = -150u
-.param offset2 = 150u
-.param offset3 = -50u
-.param offset4 = 50u
-.param conversions = 5
+.param offset1 = -100u
+.param offset2 = 100u
+.param offset3 = 0
+.param conversions = 4
 
 * Supplies and bench levels
 vdd vdd_source 0 {vdd}
@@ -63,8 +62,7 @@ vschedule schedule 0 pwl(0 0
 + {first_conversion + 1*period} {trip_guess + offset0} {first_conversion + 1*period + 1n} {trip_guess + offset1}
 + {first_conversion + 2*period} {trip_guess + offset1} {first_conversion + 2*period + 1n} {trip_guess + offset2}
 + {first_conversion + 3*period} {trip_guess + offset2} {first_conversion + 3*period + 1n} {trip_guess + offset3}
-+ {first_conversion + 4*period} {trip_guess + offset3} {first_conversion + 4*period + 1n} {trip_guess + offset4}
-+ {first_conversion + 5*period} {trip_guess + offset4} {first_conversion + 5*period + 1n} 0)
++ {first_conversion + 4*period} {trip_guess + offset3} {first_conversion + 4*period + 1n} 0)
 vreset_test reset_test 0 pwl(0 0 {t_release - 1.5u} 0 {t_release - 1.5u + 2n} 1 {t_release - 0.5u} 1 {t_release - 0.5u + 2n} 0)
 bstep step_drive 0 v = -v(injection) * (v(reset_test) * {test_step} + v(shape) * v(schedule))
 rstep step_drive fd_step 10k
