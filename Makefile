@@ -138,14 +138,15 @@ startup-calibration: all
 
 # Spread of the trimmed trip over 1000 seeded calibrations of the model at each corner, with the
 # parameters that the model bench reads from the transistors there
-SPREAD_CORNERS := tt ss_cold ff_hot
+SPREAD_CORNERS := tt ff_hot ss_cold
 
 calibration-spread: all
-	for corner in $(SPREAD_CORNERS); do \
+	status=0; for corner in $(SPREAD_CORNERS); do \
 	  signoff sim signoff/lodix.toml model --corner $$corner --out build/calibration_spread/$$corner \
-	    > build/calibration_spread_$$corner.log 2>&1 || { tail -20 build/calibration_spread_$$corner.log; exit 1; }; \
-	done
-	python3 scripts/calibration_spread.py 'build/calibration_spread/{corner}/spec/model/{corner}/run.log'
+	    > build/calibration_spread_$$corner.log 2>&1 || { tail -5 build/calibration_spread_$$corner.log; status=1; }; \
+	done; \
+	python3 scripts/calibration_spread.py 'build/calibration_spread/{corner}/spec/model/{corner}/run.log' \
+	  && exit $$status
 
 # Project tests
 test:

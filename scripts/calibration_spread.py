@@ -9,7 +9,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ("model/column.sv", "rtl/column_logic.sv", "benches/calibration_spread_tb.sv")
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ff_hot", "ss_cold")
 
 # Parameters that the model bench prints as param_NAME and the model takes as plusargs
 PARAMETERS = ("division", "transfer1", "transfer2", "transfer3", "transfer4", "ratio1", "ratio2",

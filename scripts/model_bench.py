@@ -27,8 +27,11 @@ PARALLEL = 2
 # Conversions of benches/model_trip.sp ahead of the measured ones
 WARMUP = 1
 
-# Trip codes of the offset deck, around mid-code
-OFFSET_CODES = (31, 32, 33)
+# Trip codes of the offset deck
+# The LSB is the mean step over the 16 codes around mid-code, where calibrations end. The mean of
+# the two steps from 31 to 33 holds the MSB carry, which reads 81 uV at tt against 97 uV for the
+# next step, and a model built on it missed the transistors' trip at code 37 by 42 uV.
+OFFSET_CODES = (24, 32, 40)
 
 
 class BenchError(Exception):
@@ -201,7 +204,7 @@ def model_parameters(offset_logs, noise):
     gain = figure(offset_logs[32], "frozen_gain_vv", "offset at code 32")
     division = noise["input_division"]
     transfers = [noise[f"stage{stage}_x"] for stage in (1, 2, 3, 4)]
-    lsb = (trips[33] - trips[31]) / 2
+    lsb = (trips[40] - trips[24]) / 16
     if not 50e-6 < lsb < 200e-6:
         raise BenchError(f"the trim LSB of {lsb * 1e6:.1f} uV is not plausible, so a trip has the wrong sign")
     if min(gain, division, *transfers, *noise["stage_gains"], noise["noise_uv"]) <= 0:

@@ -15,7 +15,7 @@ STAGE_GAINS = (4.48605, 3.39476, 3.55825, 3.97636)
 
 
 def offset_logs():
-    return {code: (CASES / f"offset_code{code}.log").read_text() for code in (31, 32, 33)}
+    return {code: (CASES / f"offset_code{code}.log").read_text() for code in (24, 32, 40)}
 
 
 def noise():
@@ -30,10 +30,10 @@ def trip_table_text():
 
 def test_parameters_known_answer():
     parameters, trips, gain = model_bench.model_parameters(offset_logs(), noise())
-    assert trips[31] == pytest.approx(-99.84e-6)
+    assert trips[24] == pytest.approx(-789.12e-6)
     assert parameters["voff_v"] == pytest.approx(-18.52e-6)
-    assert parameters["lsb_v"] == pytest.approx(89.09e-6)
-    assert parameters["half_v"] == pytest.approx(44.545e-6)
+    assert parameters["lsb_v"] == pytest.approx(97.2041e-6, rel=1e-4)
+    assert parameters["half_v"] == pytest.approx(48.602e-6, rel=1e-4)
     assert gain == pytest.approx(166.441)
     cascade = parameters["division"] * math.prod(parameters[f"transfer{stage}"] * parameters[f"ratio{stage}"]
                                                  for stage in (1, 2, 3, 4))
@@ -42,7 +42,7 @@ def test_parameters_known_answer():
 
 def test_swapped_trips_fail():
     logs = offset_logs()
-    logs[31], logs[33] = logs[33], logs[31]
+    logs[24], logs[40] = logs[40], logs[24]
     with pytest.raises(model_bench.BenchError, match="LSB"):
         model_bench.model_parameters(logs, noise())
 
