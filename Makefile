@@ -145,7 +145,7 @@ calibration-spread: all
 	  signoff sim signoff/lodix.toml model --corner $$corner --out build/calibration_spread/$$corner \
 	    > build/calibration_spread_$$corner.log 2>&1 || { tail -5 build/calibration_spread_$$corner.log; status=1; }; \
 	done; \
-	python3 scripts/calibration_spread.py 'build/calibration_spread/{corner}/spec/model/{corner}/run.log' \
+	python3 scripts/calibration_spread.py 'build/calibration_spread/{corner}/spec/model/{corner}/command.log' \
 	  && exit $$status
 
 # Project tests

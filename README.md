@@ -236,6 +236,24 @@ The defaults are round values near the typical corner, and a bench that needs a 
 The cascade gain is division times the product of transfer and ratio over the four stages (182.7 V/V
 with the defaults).
 
+## Model bench
+
+`signoff sim signoff/lodix.toml model --corner CORNER` sets the model's parameters from transistor
+runs at that corner and checks the model against the transistors (scripts/model_bench.py). It runs the
+offset deck at codes 24, 32 and 40 and the noise bench, two at a time. The trip at code 32 gives voff_v,
+the mean step from code 24 to 40 gives lsb_v, the offset deck's frozen gain gives the cascade gain, and
+the noise bench gives noise_v, the input division and the split of the gain over the stages. half_v is
+taken as half an LSB, because no deck measures it. The model then calibrates in Icarus with seed 1.
+Last, the transistor column runs with cal_bypass at the model's code (benches/model_trip.sp) for three
+conversions, at the trip that the model predicts for that code with the half-LSB unit off and 100 uV
+either side, and the trip is interpolated from the comparator input at the strobe. trip_error_uv is the
+distance between the model's and the transistors' trips at that code, both with the half-LSB unit off.
+The transistor run is a different deck from those the parameters came from.
+
+`make calibration-spread` runs the model bench at each corner and then 1000 calibrations of the model
+with those parameters and the corner's noise (scripts/calibration_spread.py,
+benches/calibration_spread_tb.sv), and prints the spread of the trimmed trip.
+
 ## Logic bench
 
 `signoff sim signoff/lodix.toml logic` runs two Icarus benches around the model through
