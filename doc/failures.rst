@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and its fix, in the order the failures were met. All runs are
-schematic simulations at the corner named, except those under Strip layout, which simulate the
-extracted strip.
+schematic simulations at the corner named, except those under Strip layout and Column model, which
+simulate the extracted strip.
 
 CTA stage and cascade
 ---------------------
@@ -326,3 +326,12 @@ Inner nets renamed by extraction
    strip names a net xcascade_s1p where the schematic has xcascade.s1p, and signoff did not rename
    these probes, which reach the strip through the column's instance. The benches now use the
    extracted names.
+
+Column model
+------------
+
+Model LSB taken across the MSB carry
+   The model bench first took the trim LSB as half the trip change from code 31 to 33. The step from
+   31 to 32, where every bit flips, is 81 uV at tt against 97 uV from 32 to 33, so the LSB read 89.1 uV
+   and the model's trip at code 37 missed the transistors' by 42.2 uV at tt and 42.6 uV at ff_hot.
+   The LSB is now the mean step from code 24 to 40, 97.2 uV at tt, and the error is 2.4 and 4.1 uV.
