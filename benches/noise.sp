@@ -15,26 +15,26 @@ Lodix column input-referred noise estimate
 .param read_after = 3n
 
 * Conversion plan
-* Conversion 0 is warm-up. Each test conversion carries at most one test charge a stage, because
-* the bench reads every stage output at its hand-off and takes each test at the first stage that it
-* reaches. The stage 2 gate holds couple back into stage 1's frozen outputs, so they share no
-* conversion with a stage 1 test.
-.param c_first_reference = 1
-.param c_input = 2
-.param c_release2 = 2
-.param c_gate1n = 3
-.param c_release3 = 3
-.param c_gate1p = 4
-.param c_release4 = 4
-.param c_reset1n = 5
-.param c_reset1p = 6
-.param c_release1 = 7
-.param c_gate2n = 8
-.param c_gate2p = 9
-.param c_last_reference = 10
-.param c_vpre = 11
-.param c_signal = 12
-.param conversions = 13
+* Conversions 0 to 2 are warm-up, which lets the bias settle at ss_cold. Each test conversion carries
+* at most one test charge a stage, because the bench reads every stage output at its hand-off and takes
+* each test at the first stage that it reaches. The stage 2 gate holds couple back into stage 1's
+* frozen outputs, so they share no conversion with a stage 1 test.
+.param c_first_reference = 3
+.param c_input = 4
+.param c_release2 = 4
+.param c_gate1n = 5
+.param c_release3 = 5
+.param c_gate1p = 6
+.param c_release4 = 6
+.param c_reset1n = 7
+.param c_reset1p = 8
+.param c_release1 = 9
+.param c_gate2n = 10
+.param c_gate2p = 11
+.param c_last_reference = 12
+.param c_vpre = 13
+.param c_signal = 14
+.param conversions = 15
 
 * Injection instants from the start of the conversion that the charge reaches
 * The control script replaces them with the measured ones before the main run. Stage 1 precharges in

@@ -335,3 +335,10 @@ Model LSB taken across the MSB carry
    31 to 32, where every bit flips, is 81 uV at tt against 97 uV from 32 to 33, so the LSB read 89.1 uV
    and the model's trip at code 37 missed the transistors' by 42.2 uV at tt and 42.6 uV at ff_hot.
    The LSB is now the mean step from code 24 to 40, 97.2 uV at tt, and the error is 2.4 and 4.1 uV.
+
+Noise bench unsettled at ss_cold
+   The model bench needs the noise at every corner, and the noise bench failed at ss_cold: its first
+   reference conversion moved the input node by 35.4 mV with no test charge, against 11.0 mV in the
+   last, because the bias was still settling after one warm-up conversion. The bench now runs three
+   warm-up conversions, and gives 237.9 uV rms at ss_cold. At tt the estimate moved from 280.0 to
+   273.3 uV.
