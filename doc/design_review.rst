@@ -118,9 +118,10 @@ row says so and the item stands in ``signoff/pending``.
      - ``tests/search_tb.sv`` loses the votes of a trial and still ends on the right code;
        ``tests/logic_tb.sv`` flips single votes, and calibrates the column model with 100 uV rms of
        noise at four offsets and three seeds, each ending within 500 +- 150 uV. With the noise that
-       the column has now (280 uV rms at tt, 334.6 at ff_hot), 1000 calibrations of the model put
-       764 and 707 trips within 350 to 650 uV (scripts/calibration_spread.py on the model bench runs
-       of commit 2aabd65), so the fix holds only once the noise row is met; open with the noise
+       the column has now (273.3, 237.9 and 324.7 uV rms at tt, ss_cold and ff_hot), 1000
+       calibrations of the model put 774, 650 and 724 trips within 350 to 650 uV
+       (scripts/calibration_spread.py on the model bench runs of the CI run of commit 384ad0b), so
+       the fix holds only once the noise row is met; open with the noise
    * - 12
      - Coupling from the trim control lines can open a gap between adjacent codes. With 30 uV per set
        bit and Voff = +535 uV, the search ends at code 31 with a trip of 285 uV, while every bench

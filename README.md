@@ -22,7 +22,7 @@ generator feeds the column sinks and the CTA gate hold levels. The logic sequenc
 ## Results
 
 Every figure below is made by `signoff run signoff/lodix.toml` and `signoff run signoff/strip.toml` on
-the sources of commit 91094a2, unless its row names another run. The strip (trim array, CTA cascade and
+commit 384ad0b in the CI run of a clean clone, unless its row names another run. The strip (trim array, CTA cascade and
 comparator) is simulated as extracted from its layout, capacitance only. The bias generator, input,
 column sinks, drivers and logic are simulated as schematics, because the specification draws the strip
 alone, so signoff labels every row "met on the schematic". The untrimmed offset is taken at code 32
@@ -36,7 +36,7 @@ before trim, and every other column figure after calibration.
 | cascade_gain, V/V | at least 120 | 162.0 | 193.0 | 135.1 | met |
 | untrimmed_offset, uV, least and greatest of 30 samples | within +-1900 | -1090 to +551 | -1622 to +1144, 7 samples without a value | -808 to +1067 | open |
 | offset_spread, uV, one sigma (stretch) | at most 400 | 350 | 579 of 23 samples | 383 | open |
-| noise, uV rms (estimate) | at most 120 | 280.0 | | 334.6 | open |
+| noise, uV rms (estimate) | at most 120 | 273.3 | | 324.7 | open |
 | power, uW | at most 12 | 10.65 | | | met |
 | bias_startup_time, us | at most 20 | 3.87 | 4.52 | 3.24 | met |
 | bias_startup_current, uA | at least 0.5 | 4.19 | 2.96 | 5.54 | met |
@@ -44,12 +44,16 @@ before trim, and every other column figure after calibration.
 | code_step, uV (own row) | at most 130 | 119.9 | 135.7 | 108.4 | open |
 | trim_lsb, uV (own row) | 90 to 110 | 97.9 | 104.7 | 90.1 | met |
 | trip_point_tight, uV (stretch) | 400 to 600 | 520.4 | 453.6 | 474.8 | met |
-| model_trip and flow rows | | not built | | | open |
-| logic_bench and logic_reset, failures and unknown outputs | at most 0 | not in this run | | | open |
+| model_trip, uV between the model's trip and the transistors' (model and extracted strip) | at most 60 | 2.38 | 1.59 | 4.05 | met |
+| logic_bench, failures (model, Icarus) | 0 | 0 | | | met |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| flow_setup, ns of setup slack at ss_n40C_1v60 with 5% derate | at least 0 | 15.75 | | | met |
+| flow_hold, ns of hold slack at ff_n40C_1v95 with 5% derate | at least 0 | 0.104 | | | met |
+| flow_route, routing violations | 0 | 0 | | | met |
 
-All three calibrations end at code 36. The seven ss_cold samples without a value are 1, 10, 17, 23, 26,
-28 and 29. Their three conversions do not give a linear pair within 100 to 400 V/V, because the first
-conversion leaves the comparator input far from balance. The strip gain is met on the extracted strip,
+The calibrations end at code 37 at tt and ff_hot and 36 at ss_cold. The seven ss_cold samples without
+a value are 1, 10, 17, 23, 26, 28 and 29. Their three conversions do not give a linear pair within 100
+to 400 V/V, because the first conversion leaves the comparator input far from balance. The strip gain is met on the extracted strip,
 but its bench holds the undrawn column around the strip, so the row stays open in `signoff/pending`.
 The power figure counts the energy that vdd, the logic's supply, vpre and the trim levels deliver:
 8.41 uW for the analog supply (3.22 uW static), 2.20 uW for the logic and 0.20 uW for the clock.
@@ -58,15 +62,15 @@ Noise terms from the same run, input-referred in uV rms:
 
 | Term | tt | ff_hot |
 |---|---|---|
-| stage 1 transfer (Ct 1.5 pF, x = 0.44) | 255.3 | 306.9 |
+| stage 1 transfer (Ct 1.5 pF, x = 0.44) | 247.9 | 296.1 |
 | stage 2 gate holds | 66.6 | 77.9 |
 | stages 2 to 4 transfer | 57.1 | 71.4 |
-| stage 1 output release | 56.7 | 66.5 |
+| stage 1 output release | 56.7 | 66.4 |
 | column sinks | 40.8 | 39.4 |
-| stage 2 output release | 19.7 | 22.1 |
-| stage 1 gate holds, NMOS and PMOS | 7.2 and 9.7 | 3.6 and 6.1 |
+| stage 2 output release | 20.5 | 21.4 |
+| stage 1 gate holds, NMOS and PMOS | 7.2 and 9.8 | 4.4 and 7.1 |
 | all other terms | below 7 | below 8 |
-| total | 280.0 | 334.6 |
+| total | 273.3 | 324.7 |
 
 The pixel's own noise (176.9 uV at tt) is printed by the bench and left out of the total, because the
 pixel is the signal source.
@@ -78,17 +82,19 @@ its largest program size.
 
 | Bench | Conversions | Accepted timepoints | CPU, s | Memory, MB |
 |---|---|---|---|---|
-| column, each corner | 63 | 125,709 to 129,265 | 816 to 838 | 845 |
-| offset, each of 90 samples | 3 | about 3,600 | 29.6 on average, at most 54.7 | 407 |
-| gain, each corner | 19 | about 33,300 | 180 to 200 | 415 |
-| noise, tt and ff_hot | 13 | about 13,600 | 101 to 119 | 568 |
-| power, tt | 2 | 4,841 | 251 | 1659 |
-| startup, each corner | 0 | about 8,070 | 1.2 to 1.3 | 61 |
-| strip, each corner | 6 | 10,824 to 11,005 | 65 to 84 | 402 |
+| column, each corner | 63 | 125,709 to 129,265 | 806 to 838 | 909 |
+| offset, each of 90 samples | 3 | about 3,600 | 25.8 on average, at most 35.1 | 407 |
+| gain, each corner | 19 | about 33,300 | 178 to 197 | 415 |
+| noise, tt and ff_hot | 15 | about 15,300 | 120 to 129 | 568 |
+| power, tt | 2 | 4,841 | 284 | 1659 |
+| startup, each corner | 0 | about 8,070 | 1.4 to 1.8 | 61 |
+| model, each corner (offset at 3 codes, noise, bypassed column) | 28 | about 35,500 | 309 to 348 | 568 |
+| strip, each corner | 6 | 10,824 to 11,005 | 54 to 57 | 402 |
 
-The two sign-off runs, with their two planted faults, took about 24 minutes of wall time. The power
-bench is over its 1 GB memory budget, because the synthesized logic adds about 1800 MOS, and stands
-in `signoff/pending`.
+The whole of `.ci/run` took 23.3 minutes of wall time and 127 CPU-minutes, the four planted faults
+included. The power bench is over its 1 GB memory budget, because the synthesized logic adds about
+1800 MOS, and the model bench over its 5 minutes of CPU a corner, because it runs four block decks and
+the column. Both stand in `signoff/pending`.
 
 ## Strip layout
 
@@ -120,6 +126,7 @@ The picture is generated by `make layout-plot` (scripts/layout_plot.py) from the
 | `make crossings` on the sources of commit 91094a2, with the extracted strip: bias, startup, comparator, drivers, trim, cascade, offset (no mismatch) and gain at four crossings | every block works; trim_lsb misses at ff_low_supply (89.0 uV) and ss_low_passives (87.8 uV), code_step at ss_high_supply (131.7 uV) and ff_high_passives (134.2 uV) |
 | `signoff sim signoff/lodix.toml logic` on commit 6c6e5a4: logic bench and reset test in Icarus | 0 failures and 0 unknown outputs; 28 calibrations, 19,961 half-ticks checked against the phase table, 124 decisions checked |
 | comparator bench at ss_cold, first cut | decision 290 ns at vpre - 0.3 V and 0.55 ns at vpre + 0.3 V with 10 mV in, 5 of 5 correct |
+| scripts/calibration_spread.py on the model bench runs of that CI run (the second half of `make calibration-spread`): 1000 seeded calibrations a corner with the corner's noise | trimmed trip mean 541.1, 540.6 and 545.0 uV, sigma 133.0, 113.9 and 154.6 uV at tt, ss_cold and ff_hot; 774, 650 and 724 of 1000 within 350 to 650 uV, because the noise is 2 to 3 times its limit |
 | `signoff sim signoff/lodix.toml flow` on commit 525561f: the logic through the stock ORFS flow on sky130hd, with 5% derates | setup slack 15.75 ns at ss_n40C_1v60, hold slack 0.104 ns at ff_n40C_1v95, 0 routing violations, 2.7 minutes |
 
 The crossings are ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, ss with low passives and ff with high
