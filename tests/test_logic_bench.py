@@ -17,7 +17,7 @@ MODEL = [ROOT / "model/column.sv", ROOT / "rtl/column_logic.sv"]
 def simulate(tmp_path, bench, plusargs=()):
     assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is needed for the model tests"
     image = tmp_path / "model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, MODEL), str(CASES / bench)], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, MODEL), str(bench)], check=True)
     run = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True)
     print(run.stdout)
     return run.stdout
@@ -50,13 +50,13 @@ def test_bench_failures_stop_the_run(tmp_path):
 
 def test_model_calibrates_to_known_codes(tmp_path):
     # Offset 237.5 uV: code 34 trips at 437.5 uV, code 35 at 537.5 uV
-    text = simulate(tmp_path, "model_calibration_tb.sv", ["+voff_v=237.5e-6"])
+    text = simulate(tmp_path, ROOT / "benches/model_calibration_tb.sv", ["+voff_v=237.5e-6"])
     assert re.search(r"^code = 34$", text, re.MULTILINE)
     assert re.search(r"^trip_uv = 487\.500$", text, re.MULTILINE)
     assert "cascade gain 182.7 V/V" in text
 
     # LSB 50 uV and half unit 20 uV: code 37 trips at 487.5 uV
-    text = simulate(tmp_path, "model_calibration_tb.sv",
+    text = simulate(tmp_path, ROOT / "benches/model_calibration_tb.sv",
                     ["+voff_v=237.5e-6", "+lsb_v=50e-6", "+half_v=20e-6", "+division=0.3"])
     assert re.search(r"^code = 37$", text, re.MULTILINE)
     assert re.search(r"^trip_uv = 507\.500$", text, re.MULTILINE)
@@ -65,13 +65,13 @@ def test_model_calibrates_to_known_codes(tmp_path):
 
 def test_model_noise_has_its_rms(tmp_path):
     # One rms below the trip point reads 1 in 15.9% of decisions
-    text = simulate(tmp_path, "model_noise_tb.sv", ["+noise_v=100e-6", "+seed=1"])
+    text = simulate(tmp_path, CASES / "model_noise_tb.sv", ["+noise_v=100e-6", "+seed=1"])
     ones, decisions = map(int, re.search(r"^ones: (\d+) of (\d+)$", text, re.MULTILINE).groups())
     assert decisions == 400
     assert 0.11 < ones / decisions < 0.21
     assert "unknown decision" not in text
 
-    text = simulate(tmp_path, "model_noise_tb.sv", ["+noise_v=0"])
+    text = simulate(tmp_path, CASES / "model_noise_tb.sv", ["+noise_v=0"])
     assert re.search(r"^ones: 0 of 400$", text, re.MULTILINE)
 
 
