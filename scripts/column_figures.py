@@ -73,6 +73,11 @@ def read_table(text):
     return table
 
 
+def contradictions(reads, trip):
+    """Steps whose decision disagrees with the interpolated trip by more than the resolution."""
+    return [step for step, one in reads if one != (step > trip) and abs(step - trip) > DECISION_RESOLUTION]
+
+
 def interpolate_trip(points):
     """Least-squares zero of comparator input against column step, with its slope."""
     count = len(points)
@@ -132,11 +137,10 @@ def figures(table):
         return result
     trip, slope = interpolate_trip(points)
     result["trip_gain_vv"] = slope
-    contradictions = [step for step, one in reads
-                      if one != (step > trip) and abs(step - trip) > DECISION_RESOLUTION]
-    result["trip_contradictions"] = len(contradictions)
-    if contradictions:
-        steps = ", ".join(f"{step * 1e6:.1f}" for step in contradictions)
+    disagreeing = contradictions(reads, trip)
+    result["trip_contradictions"] = len(disagreeing)
+    if disagreeing:
+        steps = ", ".join(f"{step * 1e6:.1f}" for step in disagreeing)
         result["notes"].append(f"the decisions at {steps} uV contradict the interpolated trip of {trip * 1e6:.1f} uV")
         return result
     result["trip_uv"] = trip * 1e6

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 import noise_figures
-from column_figures import DECISION_RESOLUTION, LINEAR_INPUT, TableError, interpolate_trip
+from column_figures import LINEAR_INPUT, TableError, contradictions, interpolate_trip
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -287,10 +287,9 @@ def transistor_trip(table, code):
     if slope <= 0:
         raise BenchError(f"the comparator input falls with the step ({slope:.1f} V/V)")
 
-    contradictions = [step for step, _, decision in measured
-                      if (decision > threshold) != (step > trip) and abs(step - trip) > DECISION_RESOLUTION]
-    if contradictions:
-        steps = ", ".join(f"{step * 1e6:.1f}" for step in contradictions)
+    disagreeing = contradictions([(step, decision > threshold) for step, _, decision in measured], trip)
+    if disagreeing:
+        steps = ", ".join(f"{step * 1e6:.1f}" for step in disagreeing)
         raise BenchError(f"the decisions at {steps} uV contradict the interpolated trip of {trip * 1e6:.1f} uV")
     return trip, slope, measured
 
