@@ -25,7 +25,7 @@ Every figure below is made by `signoff run signoff/lodix.toml` and `signoff run 
 commit 384ad0b in the CI run of a clean clone, unless its row names another run. The strip (trim array, CTA cascade and
 comparator) is simulated as extracted from its layout, capacitance only. The bias generator, input,
 column sinks, drivers and logic are simulated as schematics, because the specification draws the strip
-alone, so signoff labels every row "met on the schematic". The untrimmed offset is taken at code 32
+alone, so signoff labels every row of signoff/lodix.toml "met on the schematic". The untrimmed offset is taken at code 32
 before trim, and every other column figure after calibration.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -40,7 +40,7 @@ before trim, and every other column figure after calibration.
 | power, uW | at most 12 | 10.65 | | | met |
 | bias_startup_time, us | at most 20 | 3.87 | 4.52 | 3.24 | met |
 | bias_startup_current, uA | at least 0.5 | 4.19 | 2.96 | 5.54 | met |
-| strip_gain, V/V, strip alone (signoff/strip.toml) | at least 120 | 275.1 | 340.2 | 222.8 | open |
+| strip_gain, V/V, extracted strip alone (`signoff run signoff/strip.toml` on commit 8951147) | at least 120 | 274.9 | 347.7 | 222.6 | met |
 | code_step, uV (own row) | at most 130 | 119.9 | 135.7 | 108.4 | open |
 | trim_lsb, uV (own row) | 90 to 110 | 97.9 | 104.7 | 90.1 | met |
 | trip_point_tight, uV (stretch) | 400 to 600 | 520.4 | 453.6 | 474.8 | met |
@@ -53,8 +53,7 @@ before trim, and every other column figure after calibration.
 
 The calibrations end at code 37 at tt and ff_hot and 36 at ss_cold. The seven ss_cold samples without
 a value are 1, 10, 17, 23, 26, 28 and 29. Their three conversions do not give a linear pair within 100
-to 400 V/V, because the first conversion leaves the comparator input far from balance. The strip gain is met on the extracted strip,
-but its bench holds the undrawn column around the strip, so the row stays open in `signoff/pending`.
+to 400 V/V, because the first conversion leaves the comparator input far from balance.
 The power figure counts the energy that vdd, the logic's supply, vpre and the trim levels deliver:
 8.41 uW for the analog supply (3.22 uW static), 2.20 uW for the logic and 0.20 uW for the clock.
 
@@ -75,6 +74,14 @@ Noise terms from the same run, input-referred in uV rms:
 The pixel's own noise (176.9 uV at tt) is printed by the bench and left out of the total, because the
 pixel is the signal source.
 
+The strip bench (benches/strip.sp) holds the extracted strip and nothing else of the column, so its
+row is judged on the extraction alone. Sources drive every control line with the edges and order
+that the drivers deliver at the strip's ports in the column, at each corner. The hold levels come from
+kit replicas of the bias generator's diodes behind its output impedance, and the inputs come through
+kit blocking capacitors and hold switches. The bench's gains lie within 2.2% of those of the column
+around the extracted strip, which the former bench read as 275.1, 340.2 and 222.8 V/V in the CI run
+of commit 384ad0b.
+
 ## Bench cost
 
 From the same run, on 8 cores with other simulations beside it. CPU is ngspice's analysis time, memory
@@ -89,7 +96,7 @@ its largest program size.
 | power, tt | 2 | 4,841 | 284 | 1659 |
 | startup, each corner | 0 | about 8,070 | 1.4 to 1.8 | 61 |
 | model, each corner (offset at 3 codes, noise, bypassed column) | 28 | about 35,500 | 309 to 348 | 568 |
-| strip, each corner | 6 | 10,824 to 11,005 | 54 to 57 | 402 |
+| strip, each corner (`signoff run signoff/strip.toml` on commit 8951147) | 6 | 12,062 to 12,168 | 25.4 to 26.3 | 193 |
 
 The whole of `.ci/run` took 23.3 minutes of wall time and 127 CPU-minutes, the four planted faults
 included. The power bench is over its 1 GB memory budget, because the synthesized logic adds about
