@@ -20,6 +20,8 @@ vbn_src vbn_src 0 {vbn_level}
 rbn vbn_src vbn 1k
 vbp_src vbp_src 0 'vdd - vbp_drop'
 rbp vbp_src vbp 1k
+rbn_park vbn_src vbn_park 1k
+rbp_park vbp_src vbp_park 1k
 
 * column steps, +1 mV in even and -1 mV in odd conversions, removed during the input hold
 vcolp_even colp_mid 0 pulse(1 '1 + step/2' 't0 + h + 2n' 2n 2n '14*h' '2*period')
@@ -45,8 +47,9 @@ xholdnp inn inhold_b vpre vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as
 
 * stage controls
 * Each stage is reset in the half-tick before its precharge, and its reset stays closed 45 ns into the
-* precharge so that the gate hold (5 to 30 ns) opens first. The short rises 5 ns after the next release.
-.subckt controls reset reset_b hold hold_b release release_b freeze freeze_b short short_b
+* precharge so that the gate hold (5 to 30 ns) opens first. The gates are parked from 1 to 4 ns. The
+* short rises 5 ns after the next release.
+.subckt controls reset reset_b hold hold_b release release_b freeze freeze_b short short_b park
 + precharge=0 thaw=3 short_start=0 short_length=1 short_used=1
 vreset a1 0 pulse(0 {vdd} 't0 + (precharge - 1)*h' {edge} {edge} 'h + 45n' {period})
 vreset_b a2 0 pulse({vdd} 0 't0 + (precharge - 1)*h' {edge} {edge} 'h + 45n' {period})
@@ -68,24 +71,26 @@ r7 a7 freeze {rin}
 r8 a8 freeze_b {rin}
 r9 a9 short {rin}
 r10 a10 short_b {rin}
+vpark a11 0 pulse(0 {vdd} 't0 + precharge*h + 1n' {edge} {edge} 2n {period})
+r11 a11 park {rin}
 .ends controls
 
 * phase table by precharge half-tick, stage 4 is never shorted
-xcontrols1 reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b
+xcontrols1 reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b park1
 + controls precharge=0 thaw=7 short_start=8 short_length=7
-xcontrols2 reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b
+xcontrols2 reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b park2
 + controls precharge=7 thaw=3 short_start=11 short_length=11
-xcontrols3 reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b
+xcontrols3 reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b park3
 + controls precharge=10 thaw=3 short_start=14 short_length=11
-xcontrols4 reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b
+xcontrols4 reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b park4
 + controls precharge=13 thaw=3 short_start=0 short_length=1 short_used=0
 
 * cascade
-xcascade inp inn outp outn vbn vbp vpre
-+ reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b
-+ reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b
-+ reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b
-+ reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b
+xcascade inp inn outp outn vbn vbp vpre vbn_park vbp_park
++ reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b short1 short1_b park1
++ reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b park2
++ reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b park3
++ reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b park4
 + vdd vss cascade
 
 * comparator input load

@@ -58,7 +58,7 @@ xdrivers frz1 rst1 pre1 rel1 sh1 frz2 rst2 pre2 rel2 sh2 frz3 rst3 pre3 rel3 sh3
 + reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b
 + reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b
 + reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b
-+ strobe inhold inhold_b step vdd vss drivers
++ park1 park2 park3 park4 strobe inhold inhold_b step vdd vss drivers
 
 * load every output
 creset1 reset1 0 30f
@@ -101,6 +101,10 @@ cfreeze4 freeze4 0 30f
 cfreeze4_b freeze4_b 0 30f
 cshort4 short4 0 30f
 cshort4_b short4_b 0 30f
+cpark1 park1 0 30f
+cpark2 park2 0 30f
+cpark3 park3 0 30f
+cpark4 park4 0 30f
 cstrobe strobe 0 30f
 cinhold inhold 0 30f
 cinhold_b inhold_b 0 30f
@@ -110,7 +114,7 @@ cstep step 0 30f
 * window's timepoints are those of its switching events.
 .tran 50n 4.1u
 .save v(vdd) i(vdd) v(pre1) v(freeze1) v(hold1) v(reset1) v(sh1) v(short1) v(release2)
-+ v(strobe_in) v(strobe) v(freeze4) v(step_in) v(step) v(hold1_b) v(reset1_b) v(short1_b)
++ v(strobe_in) v(strobe) v(freeze4) v(step_in) v(step) v(hold1_b) v(reset1_b) v(short1_b) v(park1)
 
 .control
 set num_threads=1
@@ -120,7 +124,7 @@ rusage space
 
 * mark every measure as missing until it succeeds
 let missing = 1e99
-foreach name supply freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
+foreach name supply freeze_fall park_rise park_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
   let $name = missing
 end
 
@@ -143,6 +147,8 @@ end
 
 * time the stage 1 precharge
 meas tran freeze_fall trig v(pre1) val=$&mid rise=1 td=1.99u targ v(freeze1) val=$&mid fall=1 td=1.99u
+meas tran park_rise trig v(pre1) val=$&mid rise=1 td=1.99u targ v(park1) val=$&mid rise=1 td=1.99u
+meas tran park_fall trig v(pre1) val=$&mid rise=1 td=1.99u targ v(park1) val=$&mid fall=1 td=1.99u
 meas tran hold_rise trig v(pre1) val=$&mid rise=1 td=1.99u targ v(hold1) val=$&mid rise=1 td=1.99u
 meas tran hold_fall trig v(pre1) val=$&mid rise=1 td=1.99u targ v(hold1) val=$&mid fall=1 td=1.99u
 meas tran reset_release trig v(pre1) val=$&mid rise=1 td=1.99u targ v(reset1) val=$&mid fall=1 td=1.99u
@@ -166,7 +172,7 @@ meas tran charge integ i(vdd) from=2u to=4u
 
 * list the failed measures
 let failures = 0
-foreach name supply freeze_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
+foreach name supply freeze_fall park_rise park_fall hold_rise hold_fall reset_release reset_min strobe_delay strobe_after_freeze short_delay short_after_release short_fall step_delay step_fall idle charge
   if $name ge missing
     echo "drivers: measure $name failed"
     let failures = failures + 1
@@ -178,6 +184,8 @@ if failures gt 0
 end
 
 let freeze_fall_ns = 1e9 * freeze_fall
+let park_rise_ns = 1e9 * park_rise
+let park_fall_ns = 1e9 * park_fall
 let hold_rise_ns = 1e9 * hold_rise
 let hold_fall_ns = 1e9 * hold_fall
 let reset_release_ns = 1e9 * reset_release
@@ -194,6 +202,9 @@ let drivers_power_uw = drivers_energy_pj / 2
 let idle_na = -1e9 * idle
 
 * derive the ordering margins
+let park_after_freeze_ns = park_rise_ns - freeze_fall_ns
+let park_closed_ns = park_fall_ns - park_rise_ns
+let hold_after_park_ns = hold_rise_ns - park_fall_ns
 let hold_after_freeze_ns = hold_rise_ns - freeze_fall_ns
 let hold_closed_ns = hold_fall_ns - hold_rise_ns
 let reset_after_hold_ns = reset_release_ns - hold_fall_ns
@@ -210,6 +221,9 @@ echo "short_after_release_ns = $&short_after_release_ns"
 echo "short_fall_ns = $&short_fall_ns"
 echo "step_delay_ns = $&step_delay_ns"
 echo "step_fall_ns = $&step_fall_ns"
+echo "park_after_freeze_ns = $&park_after_freeze_ns"
+echo "park_closed_ns = $&park_closed_ns"
+echo "hold_after_park_ns = $&hold_after_park_ns"
 echo "hold_after_freeze_ns = $&hold_after_freeze_ns"
 echo "hold_closed_ns = $&hold_closed_ns"
 echo "reset_after_hold_ns = $&reset_after_hold_ns"

@@ -9,7 +9,7 @@ vpixel pixsupply 0 pwl 0 0 0.5u 0 1.5u {vpix}
 rpixel pixsupply vpix 10
 
 * bias one column sink
-xbias vdd 0 vsink vcasc vbn vbp bias
+xbias vdd 0 vsink vcasc vbn vbp vbn_park vbp_park bias
 xsink sinktop 0 vsink vcasc column_sink
 vcolumn col sinktop 0
 

@@ -15,8 +15,9 @@ namespace eval cta {
     # Channel of full-width lines between the NMOS and PMOS rows, bottom up.
     # Bias lines sit at both ends so that they, not a clock, lie next to the
     # gate straps. short sits below short_b because the centre short switches
-    # reach them from opposite sides on the same x.
-    variable lines {vbn vbp hold hold_b freeze reset release_b short short_b release reset_b freeze_b vpre}
+    # reach them from opposite sides on the same x. The first track is not a
+    # line but a short strap that brings the NMOS park switch to its gate.
+    variable lines {gnp vbn vbp vbn_park vbp_park park hold hold_b freeze reset release_b short short_b release reset_b freeze_b vpre}
 }
 
 proc cta::grid {value} {
@@ -220,7 +221,9 @@ proc cta::draw_cta {cell wnmos lnmos wpmos lpmos ct_side cc_side whold wswitch} 
     # Draw the channel lines
     set mirror 0
     foreach name $lines {
-        rect metal1 0 [expr {$line($name) - 0.15}] $width [expr {$line($name) + 0.15}]
+        if {$name ne "gnp"} {
+            rect metal1 0 [expr {$line($name) - 0.15}] $width [expr {$line($name) + 0.15}]
+        }
     }
     set mirror 1
 
@@ -243,6 +246,19 @@ proc cta::draw_cta {cell wnmos lnmos wpmos lpmos ct_side cc_side whold wswitch} 
     terminal $s $yn $wdummy $lane_gate
     gate $g 0.15 [expr {$yn + $wdummy}] $line(hold_b)
     terminal $d $yn $wdummy $lane_gate
+
+    # Add the park switches MKP on gpp and MKN on gnp. MKN reaches its gate
+    # on the short track above the gate straps.
+    lassign [mos n 16.0 $yn $whold 0.15] s g d
+    terminal $s $yn $whold $line(vbp_park)
+    gate $g 0.15 [expr {$yn + $whold}] $line(park)
+    terminal $d $yn $whold $lane_gate
+
+    lassign [mos n 17.3 $yn $whold 0.15] s g d
+    terminal $s $yn $whold $line(vbn_park)
+    gate $g 0.15 [expr {$yn + $whold}] $line(park)
+    terminal $d $yn $whold $line(gnp)
+    strap [expr {$d - 0.115}] [expr {$column_gnp + 0.16}] $line(gnp)
 
     # Add MFN, MDN and MHN on gnp
     lassign [mos n 19.55 $yn 0.42 0.5] s g d
@@ -421,7 +437,7 @@ proc cta::draw_cta {cell wnmos lnmos wpmos lpmos ct_side cc_side whold wswitch} 
     set targets(gpp) [list $lane_gate $lane_p]
     set targets(snp) [list $lane_n]
     set targets(spp) [list $lane_out]
-    set targets(gnp) [list $lane_gate]
+    set targets(gnp) [list $lane_gate $line(gnp)]
     foreach net {gpp snp spp gnp} {
         set x [set column_$net]
         set ys [concat $targets($net) $pad($net)]
@@ -440,7 +456,9 @@ proc cta::draw_cta {cell wnmos lnmos wpmos lpmos ct_side cc_side whold wswitch} 
     pin outp metal2 28.8 [expr {$height - 0.4}] 29.2 $height
     pin outn metal2 30.8 [expr {$height - 0.4}] 31.2 $height
     foreach name $lines {
-        pin $name metal1 0.05 [expr {$line($name) - 0.15}] 0.45 [expr {$line($name) + 0.15}]
+        if {$name ne "gnp"} {
+            pin $name metal1 0.05 [expr {$line($name) - 0.15}] 0.45 [expr {$line($name) + 0.15}]
+        }
     }
     set mirror 1
 

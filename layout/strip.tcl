@@ -80,11 +80,11 @@ proc build_strip {root} {
     }
     foreach stage {1 2 3 4} {
         set stage_y [dict get $levels xstage$stage]
-        foreach port {reset reset_b hold hold_b release release_b freeze freeze_b short short_b} {
+        foreach port {reset reset_b hold hold_b release release_b freeze freeze_b short short_b park} {
             regsub {(_b)?$} $port "$stage\\1" name
             lift strip_stage$stage $port $stage_y $name m1
         }
-        foreach port {vbn vbp vpre} {
+        foreach port {vbn vbp vpre vbn_park vbp_park} {
             lift strip_stage$stage $port $stage_y $port m1
         }
     }

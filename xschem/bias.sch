@@ -10,6 +10,8 @@ C {devices/opin.sym} -400 80 0 0 {name=p3 lab=vsink}
 C {devices/opin.sym} -400 120 0 0 {name=p4 lab=vcasc}
 C {devices/opin.sym} -400 160 0 0 {name=p5 lab=vbn}
 C {devices/opin.sym} -400 200 0 0 {name=p6 lab=vbp}
+C {devices/opin.sym} -400 240 0 0 {name=p7 lab=vbn_park}
+C {devices/opin.sym} -400 280 0 0 {name=p8 lab=vbp_park}
 T {Bias generator} -400 -450 0 0 0.2 0.2 {}
 T {beta multiplier core} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MP1
@@ -306,7 +308,7 @@ C {devices/lab_pin.sym} 280 1450 0 0 {name=l63 sig_type=std_logic lab=nmid}
 C {devices/lab_pin.sym} 320 1480 2 0 {name=l64 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 1450 2 0 {name=l65 sig_type=std_logic lab=vss}
 T {hold replica} 360 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MF[1:0]
+C {sky130_fd_pr/nfet_01v8.sym} 600 1250 0 0 {name=MF
 L=1
 W=4
 nf=1
@@ -324,8 +326,8 @@ C {devices/lab_pin.sym} 620 1220 2 0 {name=l66 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 580 1250 0 0 {name=l67 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 620 1280 2 0 {name=l68 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 620 1250 2 0 {name=l69 sig_type=std_logic lab=vss}
-T {follower, two copies for twice the branch current and a faster return} 660 1230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1450 0 0 {name=MB3[1:0]
+T {follower, one copy, as the park copy takes the gates' charge} 660 1230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1450 0 0 {name=MB3
 L=lbn
 W=wbn
 nf=1
@@ -403,9 +405,9 @@ C {devices/lab_pin.sym} 580 1750 0 0 {name=l85 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 620 1780 2 0 {name=l86 sig_type=std_logic lab=zr}
 C {devices/lab_pin.sym} 620 1750 2 0 {name=l87 sig_type=std_logic lab=vss}
 T {about 60 kOhm, lets the kick node ride above the diode} 660 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1950 0 0 {name=MZ3
+C {sky130_fd_pr/nfet_01v8.sym} 900 1950 0 0 {name=MZ3[1:0]
 L=1
-W=16
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -421,10 +423,10 @@ C {devices/lab_pin.sym} 920 1920 2 0 {name=l88 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 880 1950 0 0 {name=l89 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 920 1980 2 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1950 2 0 {name=l91 sig_type=std_logic lab=vss}
-T {1:16 mirror, about 1 uA, well above the 0.3 uA that the PMOS gate holds push into vbp} 960 1930 0 0 0.2 0.2 {}
+T {two units against the park copy's eight, about 0.24 uA, as the park copy takes the gates' charge} 960 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1750 0 0 {name=MQ1
 L=lbp
-W=wbp
+W='wbp/4'
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,7 +442,7 @@ C {devices/lab_pin.sym} 920 1720 2 0 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 1750 0 0 {name=l93 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 920 1780 2 0 {name=l94 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 920 1750 2 0 {name=l95 sig_type=std_logic lab=vdd}
-T {hold replica} 960 1730 0 0 0.2 0.2 {}
+T {hold replica, one unit against the park copy's four, so both sit at the same level} 960 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1950 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1920 0 0 {name=l96 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1200 1980 0 0 {name=l97 sig_type=std_logic lab=vbp}
@@ -449,3 +451,110 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1950 0 0 {name=C3 model=cap_mim_m3_1 W=38
 C {devices/lab_pin.sym} 1500 1920 0 0 {name=l98 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1500 1980 0 0 {name=l99 sig_type=std_logic lab=vdd}
 T {3 pF} 1560 1930 0 0 0.2 0.2 {}
+T {vbn park copy} 0 2250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2350 0 0 {name=MFK[1:0]
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 2320 2 0 {name=l200 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 2350 0 0 {name=l201 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 620 2380 2 0 {name=l202 sig_type=std_logic lab=vbn_park}
+C {devices/lab_pin.sym} 620 2350 2 0 {name=l203 sig_type=std_logic lab=vss}
+T {two follower copies, so the park level matches vbn at rest and returns fast} 660 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2550 0 0 {name=MB4[1:0]
+L=lbn
+W=wbn
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 2520 2 0 {name=l204 sig_type=std_logic lab=vbn_park}
+C {devices/lab_pin.sym} 580 2550 0 0 {name=l205 sig_type=std_logic lab=vbn_park}
+C {devices/lab_pin.sym} 620 2580 2 0 {name=l206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 2550 2 0 {name=l207 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 2550 0 0 {name=C5 model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 2520 0 0 {name=l208 sig_type=std_logic lab=vbn_park}
+C {devices/lab_pin.sym} 900 2580 0 0 {name=l209 sig_type=std_logic lab=vss}
+T {6 pF, takes the gates' charge from the rail with a dip near 40 mV} 960 2530 0 0 0.2 0.2 {}
+T {vbp park copy} 0 2750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2850 0 0 {name=MZ2K
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 2820 2 0 {name=l210 sig_type=std_logic lab=zk}
+C {devices/lab_pin.sym} 580 2850 0 0 {name=l211 sig_type=std_logic lab=ngate}
+C {devices/lab_pin.sym} 620 2880 2 0 {name=l212 sig_type=std_logic lab=zr}
+C {devices/lab_pin.sym} 620 2850 2 0 {name=l213 sig_type=std_logic lab=vss}
+T {own kick node, so park kicks never reach the vbp pull-down} 660 2830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3050 0 0 {name=MZ3K[7:0]
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 3020 2 0 {name=l214 sig_type=std_logic lab=vbp_park}
+C {devices/lab_pin.sym} 880 3050 0 0 {name=l215 sig_type=std_logic lab=zk}
+C {devices/lab_pin.sym} 920 3080 2 0 {name=l216 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 3050 2 0 {name=l217 sig_type=std_logic lab=vss}
+T {eight units, about 1 uA, takes the 0.3 uA that the PMOS gates push in} 960 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2850 0 0 {name=MQ2[3:0]
+L=lbp
+W='wbp/4'
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 2820 2 0 {name=l218 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 2850 0 0 {name=l219 sig_type=std_logic lab=vbp_park}
+C {devices/lab_pin.sym} 920 2880 2 0 {name=l220 sig_type=std_logic lab=vbp_park}
+C {devices/lab_pin.sym} 920 2850 2 0 {name=l221 sig_type=std_logic lab=vdd}
+T {four replica units} 960 2830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3050 0 0 {name=C6 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 3020 0 0 {name=l222 sig_type=std_logic lab=zk}
+C {devices/lab_pin.sym} 1200 3080 0 0 {name=l223 sig_type=std_logic lab=vbp_park}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 3050 0 0 {name=C7 model=cap_mim_m3_1 W=54 L=54 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 3020 0 0 {name=l224 sig_type=std_logic lab=vbp_park}
+C {devices/lab_pin.sym} 1500 3080 0 0 {name=l225 sig_type=std_logic lab=vdd}
+T {6 pF, as C5} 1560 3030 0 0 0.2 0.2 {}

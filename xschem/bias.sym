@@ -2,15 +2,15 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname wbn=@wbn lbn=@lbn wbp=@wbp lbp=@lbp rseg=@rseg"
-template="name=x1 wbn=0.42 lbn=10 wbp=2 lbp=1 rseg=99"
+template="name=x1 wbn=0.42 lbn=10 wbp=4 lbp=1.8 rseg=99"
 }
 V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -20 -60 140 {}
-L 4 60 -20 60 140 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 7 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -29,5 +29,11 @@ T {vbn} -55 74 0 0 0.15 0.15 {}
 B 5 -82.5 97.5 -77.5 102.5 {name=vbp dir=out}
 L 7 -80 100 -60 100 {}
 T {vbp} -55 94 0 0 0.15 0.15 {}
-T {@symname} -50 145 0 0 0.2 0.2 {}
+B 5 -82.5 117.5 -77.5 122.5 {name=vbn_park dir=out}
+L 7 -80 120 -60 120 {}
+T {vbn_park} -55 114 0 0 0.15 0.15 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=vbp_park dir=out}
+L 7 -80 140 -60 140 {}
+T {vbp_park} -55 134 0 0 0.15 0.15 {}
+T {@symname} -50 185 0 0 0.2 0.2 {}
 T {@name} -50 -40 0 0 0.2 0.2 {}

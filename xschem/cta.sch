@@ -23,8 +23,11 @@ C {devices/ipin.sym} -400 520 0 0 {name=p14 lab=freeze}
 C {devices/ipin.sym} -400 560 0 0 {name=p15 lab=freeze_b}
 C {devices/ipin.sym} -400 600 0 0 {name=p16 lab=short}
 C {devices/ipin.sym} -400 640 0 0 {name=p17 lab=short_b}
-C {devices/iopin.sym} -400 680 0 0 {name=p18 lab=vdd}
-C {devices/iopin.sym} -400 720 0 0 {name=p19 lab=vss}
+C {devices/ipin.sym} -400 680 0 0 {name=p20 lab=park}
+C {devices/ipin.sym} -400 720 0 0 {name=p21 lab=vbn_park}
+C {devices/ipin.sym} -400 760 0 0 {name=p22 lab=vbp_park}
+C {devices/iopin.sym} -400 800 0 0 {name=p18 lab=vdd}
+C {devices/iopin.sym} -400 840 0 0 {name=p19 lab=vss}
 T {transfer devices and their capacitors} 0 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN[1:0]
 W='wnmos'
@@ -234,6 +237,45 @@ C {devices/lab_pin.sym} 880 -900 0 0 {name=l46 sig_type=std_logic lab=hold_b}
 C {devices/lab_pin.sym} 920 -870 2 0 {name=l47 sig_type=std_logic lab=gpp,gpn}
 C {devices/lab_pin.sym} 920 -900 2 0 {name=l48 sig_type=std_logic lab=vss}
 T {dummy, half of the hold switch} 960 -920 0 0 0.2 0.2 {}
+T {gate park} 2700 -1000 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=MKN[1:0]
+W='whold'
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 270 2 0 {name=l73 sig_type=std_logic lab=gnp,gnn}
+C {devices/lab_pin.sym} 2680 300 0 0 {name=l74 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 2720 330 2 0 {name=l75 sig_type=std_logic lab=vbn_park}
+C {devices/lab_pin.sym} 2720 300 2 0 {name=l76 sig_type=std_logic lab=vss}
+T {charges the gate near vbn before the hold closes} 2760 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -600 0 0 {name=MKP[1:0]
+W='whold'
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2720 -630 2 0 {name=l77 sig_type=std_logic lab=gpp,gpn}
+C {devices/lab_pin.sym} 2680 -600 0 0 {name=l78 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 2720 -570 2 0 {name=l79 sig_type=std_logic lab=vbp_park}
+C {devices/lab_pin.sym} 2720 -600 2 0 {name=l80 sig_type=std_logic lab=vss}
+T {charges the gate near vbp before the hold closes} 2760 -620 0 0 0.2 0.2 {}
 T {output release} 1500 -460 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MVN[1:0]
 W='wswitch'

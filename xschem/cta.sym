@@ -7,7 +7,7 @@ template="name=x1 wnmos=2 lnmos=0.35 wpmos=4 lpmos=0.35 ct_side=50 cc_side=7 who
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 360 -100 360 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 400 -100 400 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=inp dir=in}
 L 4 -120 0 -100 0 {}
 T {inp} -95 -6 0 0 0.2 0.2 {}
@@ -59,11 +59,20 @@ T {short} -95 254 0 0 0.2 0.2 {}
 B 5 -122.5 277.5 -117.5 282.5 {name=short_b dir=in}
 L 4 -120 280 -100 280 {}
 T {short_b} -95 274 0 0 0.2 0.2 {}
-B 5 -122.5 297.5 -117.5 302.5 {name=vdd dir=inout}
+B 5 -122.5 297.5 -117.5 302.5 {name=park dir=in}
 L 4 -120 300 -100 300 {}
-T {vdd} -95 294 0 0 0.2 0.2 {}
-B 5 -122.5 317.5 -117.5 322.5 {name=vss dir=inout}
+T {park} -95 294 0 0 0.2 0.2 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=vbn_park dir=in}
 L 4 -120 320 -100 320 {}
-T {vss} -95 314 0 0 0.2 0.2 {}
+T {vbn_park} -95 314 0 0 0.2 0.2 {}
+B 5 -122.5 337.5 -117.5 342.5 {name=vbp_park dir=in}
+L 4 -120 340 -100 340 {}
+T {vbp_park} -95 334 0 0 0.2 0.2 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=vdd dir=inout}
+L 4 -120 360 -100 360 {}
+T {vdd} -95 354 0 0 0.2 0.2 {}
+B 5 -122.5 377.5 -117.5 382.5 {name=vss dir=inout}
+L 4 -120 380 -100 380 {}
+T {vss} -95 374 0 0 0.2 0.2 {}
 T {@symname} -40 -50 0 0 0.3 0.3 {}
 T {@name} -40 -70 0 0 0.3 0.3 {}

@@ -20,8 +20,9 @@ C {devices/opin.sym} -400 240 0 0 {name=p12 lab=freeze}
 C {devices/opin.sym} -400 280 0 0 {name=p13 lab=freeze_b}
 C {devices/opin.sym} -400 320 0 0 {name=p14 lab=short}
 C {devices/opin.sym} -400 360 0 0 {name=p15 lab=short_b}
-C {devices/iopin.sym} -400 400 0 0 {name=p16 lab=vdd}
-C {devices/iopin.sym} -400 440 0 0 {name=p17 lab=vss}
+C {devices/opin.sym} -400 400 0 0 {name=p18 lab=park}
+C {devices/iopin.sym} -400 440 0 0 {name=p16 lab=vdd}
+C {devices/iopin.sym} -400 480 0 0 {name=p17 lab=vss}
 T {freeze buffer} -20 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MFp[1:0]
 L=0.25
@@ -358,7 +359,7 @@ C {devices/lab_pin.sym} 1280 200 2 0 {name=l205 sig_type=std_logic lab=ramp_b}
 C {devices/lab_pin.sym} 1320 230 0 0 {name=l206 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 200 0 0 {name=l207 sig_type=std_logic lab=vss}
 T {hold gate} -20 510 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MHp[1:0]
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MHp[2:0]
 L=0.25
 W=2
 nf=1
@@ -372,9 +373,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 570 0 0 {name=l57 sig_type=std_logic lab=vdd,hold_x}
-C {devices/lab_pin.sym} -20 600 2 0 {name=l58 sig_type=std_logic lab=pre_b,pre_late}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=hold_x,hold}
+C {devices/lab_pin.sym} 20 570 0 0 {name=l57 sig_type=std_logic lab=vdd,hold_x,hold_y}
+C {devices/lab_pin.sym} -20 600 2 0 {name=l58 sig_type=std_logic lab=pre_d_b,park,pre_late}
+C {devices/lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=hold_x,hold_y,hold}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MHn1
 L=0.25
@@ -391,7 +392,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 570 0 0 {name=l61 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 240 600 2 0 {name=l62 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 240 600 2 0 {name=l62 sig_type=std_logic lab=pre_d_b}
 C {devices/lab_pin.sym} 280 630 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MHn2
@@ -558,3 +559,150 @@ C {devices/lab_pin.sym} 1320 770 0 0 {name=l97 sig_type=std_logic lab=reset}
 C {devices/lab_pin.sym} 1280 800 2 0 {name=l98 sig_type=std_logic lab=reset_b}
 C {devices/lab_pin.sym} 1320 830 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 800 0 0 {name=l100 sig_type=std_logic lab=vss}
+T {park pulse} -20 910 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MKDp
+L=12
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 970 0 0 {name=l300 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1000 2 0 {name=l301 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 20 1030 0 0 {name=l302 sig_type=std_logic lab=pre_d}
+C {devices/lab_pin.sym} 20 1000 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {L 12 keeps the park switches on for about 8 ns, so the PMOS gates reach vbp_park before the hold closes} 40 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MKDn
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 970 0 0 {name=l304 sig_type=std_logic lab=pre_d}
+C {devices/lab_pin.sym} 240 1000 2 0 {name=l305 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 280 1030 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1000 0 0 {name=l307 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MKEp
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 970 0 0 {name=l308 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 1000 2 0 {name=l309 sig_type=std_logic lab=pre_d}
+C {devices/lab_pin.sym} 540 1030 0 0 {name=l310 sig_type=std_logic lab=pre_d_b}
+C {devices/lab_pin.sym} 540 1000 0 0 {name=l311 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1000 0 0 {name=MKEn
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 970 0 0 {name=l312 sig_type=std_logic lab=pre_d_b}
+C {devices/lab_pin.sym} 760 1000 2 0 {name=l313 sig_type=std_logic lab=pre_d}
+C {devices/lab_pin.sym} 800 1030 0 0 {name=l314 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1000 0 0 {name=l315 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1000 0 0 {name=MKp[1:0]
+L=0.25
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 970 0 0 {name=l316 sig_type=std_logic lab=vdd,park_x}
+C {devices/lab_pin.sym} 1020 1000 2 0 {name=l317 sig_type=std_logic lab=pre_b,pre_d}
+C {devices/lab_pin.sym} 1060 1030 0 0 {name=l318 sig_type=std_logic lab=park_x,park}
+C {devices/lab_pin.sym} 1060 1000 0 0 {name=l319 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MKn1
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 970 0 0 {name=l320 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 1280 1000 2 0 {name=l321 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 1320 1030 0 0 {name=l322 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 1000 0 0 {name=l323 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1000 0 0 {name=MKn2
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1580 970 0 0 {name=l324 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 1540 1000 2 0 {name=l325 sig_type=std_logic lab=pre_d}
+C {devices/lab_pin.sym} 1580 1030 0 0 {name=l326 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 1000 0 0 {name=l327 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=MHn3
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1320 570 0 0 {name=l330 sig_type=std_logic lab=hold}
+C {devices/lab_pin.sym} 1280 600 2 0 {name=l331 sig_type=std_logic lab=park}
+C {devices/lab_pin.sym} 1320 630 0 0 {name=l332 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 600 0 0 {name=l333 sig_type=std_logic lab=vss}
+T {park in the hold gate, so the hold waits for the park switches to open} 1340 640 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -10 80 -10 {}
-L 4 -80 250 80 250 {}
-L 4 -80 -10 -80 250 {}
-L 4 80 -10 80 250 {}
+L 4 -80 270 80 270 {}
+L 4 -80 -10 -80 270 {}
+L 4 80 -10 80 270 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=frz dir=in}
 L 4 -100 10 -80 10 {}
 T {frz} -75 4 0 0 0.2 0.2 {}
@@ -56,11 +56,14 @@ T {short} 75 164 0 1 0.2 0.2 {}
 B 5 97.5 187.5 102.5 192.5 {name=short_b dir=out}
 L 4 100 190 80 190 {}
 T {short_b} 75 184 0 1 0.2 0.2 {}
-B 5 97.5 207.5 102.5 212.5 {name=vdd dir=inout}
+B 5 97.5 207.5 102.5 212.5 {name=park dir=out}
 L 4 100 210 80 210 {}
-T {vdd} 75 204 0 1 0.2 0.2 {}
-B 5 97.5 227.5 102.5 232.5 {name=vss dir=inout}
+T {park} 75 204 0 1 0.2 0.2 {}
+B 5 97.5 227.5 102.5 232.5 {name=vdd dir=inout}
 L 4 100 230 80 230 {}
-T {vss} 75 224 0 1 0.2 0.2 {}
-T {@symname} -40 260 0 0 0.25 0.25 {}
+T {vdd} 75 224 0 1 0.2 0.2 {}
+B 5 97.5 247.5 102.5 252.5 {name=vss dir=inout}
+L 4 100 250 80 250 {}
+T {vss} 75 244 0 1 0.2 0.2 {}
+T {@symname} -40 280 0 0 0.25 0.25 {}
 T {@name} -40 -30 0 0 0.25 0.25 {}
