@@ -172,13 +172,17 @@ row says so and the item stands in ``signoff/pending``.
      - Closing the gate holds kicks VBN and VBP just before the holds sample them, which lengthens the
        devices' approach to subthreshold and couples each stage to the others' history.
      - moderate
-     - Not fixed yet. The gates are still parked at the rails, so the kick remains. The holds close for
-       about 30 ns, and the bias lines have not recovered when they open: against their level 2 ns
-       before each hold closed, VBN is 42, 33, 32 and 25 mV low and VBP 52, 31, 28 and 22 mV high at
-       stages 1 to 4 at tt, and within 3 mV of that at ss_cold and ff_hot. At ss_cold vbp still creeps
-       by 17, 8, 5 and 3 mV over the first conversions after the bench starts.
+     - Each stage driver gives a park pulse of about 9 ns before the gate hold closes, which connects
+       the gates to vbn_park and vbp_park, copies of the hold levels with their own 6 pF in the bias
+       generator. The gates stay at their off rails while frozen and in reset, so no current flows
+       through a reset Ct. Against their level 2 ns before each hold closed, VBN opens 4.4, 1.8, 1.8
+       and 2.7 mV low and VBP 4.7, 1.5, 1.7 and 2.1 mV high at stages 1 to 4 at tt, and at most 4.4 mV
+       (VBN) and 6.5 mV (VBP, stage 1 at ss_cold) at any stage and corner. Parking 150 mV beyond the hold
+       levels, as the plan had it, was not built, because it would have cut the kick only fivefold and
+       stage 1's NMOS and PMOS at those gate voltages carry 0.66 and 1.47 uA through their reset Ct
+       (tt).
      - gain bench, which prints VBN and VBP at each hold opening (``signoff sim signoff/lodix.toml gain``
-       on commit 09578b1 at each corner); open
+       on commit 03b7fa0 at each corner)
    * - 18
      - The noise bench referred each test charge through a capacitance taken from a voltage jump on a
        2 ns grid and through the gain of a step at half-tick 1, so an unstored gate read 1.0 to 1.3
@@ -237,9 +241,9 @@ row says so and the item stands in ``signoff/pending``.
        which at ss_cold lengthens the stage 1 NMOS's approach to subthreshold about 3.7 times and drops
        the gain toward 96 V/V.
      - serious
-     - Not fixed yet, as case 17. The cascade gain at ss_cold is 230.3 V/V with the present sizes, so
-       the kick costs no gain row.
-     - gain bench at every corner
+     - As case 17. The hold levels are the bias generator's replicas, sampled within a few millivolts of
+       rest, and the cascade gain is 212.0 V/V at ss_cold with the extracted strip.
+     - gain bench at every corner (commit 03b7fa0)
    * - 25
      - At ss_cold a W/L near 10 does not bring stages 2 to 4 into subthreshold within their half-tick.
      - serious
@@ -256,9 +260,8 @@ row says so and the item stands in ``signoff/pending``.
      - When stage 1's holds close, VBN falls from 0.69 to 0.64 V and VBP rises from 0.735 to 0.80 V,
        and the holds open about 27 ns later at those levels (cases 17 and 24, seen in waveforms).
      - serious
-     - As cases 17 and 24. Not fixed yet: stage 1's holds still open with VBN 42 mV low and VBP 52 mV
-       high at tt.
-     - gain bench, VBN and VBP at each hold opening; open
+     - As cases 17 and 24. Stage 1's holds now open with VBN 4.4 mV low and VBP 4.7 mV high at tt.
+     - gain bench, VBN and VBP at each hold opening (commit 03b7fa0)
    * - 28
      - The NMOS and PMOS tails do not balance. Over stage 1's window its outputs drift up by about
        120 mV in common mode, and any side-to-side mismatch of that net tail becomes offset.

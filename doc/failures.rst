@@ -177,6 +177,45 @@ vbp crept up with every conversion
    The PMOS gate holds push about 0.3 uA into vbp, and its pull-down carried only about 0.26 uA, so vbp rose
    by 20 to 40 mV a conversion and the stages' common mode drifted. The pull-down now carries about 1 uA.
 
+Gates parked at the rails kicked the hold levels
+   Each gate hold closed on a gate at its off rail, so it drew the whole swing from vbn or vbp just
+   before the hold sampled it, and the holds opened with VBN 42, 34, 32 and 25 mV low and VBP 51, 30,
+   28 and 23 mV high at stages 1 to 4 (tt). Parking the gates 150 mV beyond the hold levels while they
+   are frozen would have cut this only about fivefold, and with the Ct reset closed a stage 1 device
+   at that gate voltage still carries 0.66 uA (NMOS) and 1.47 uA (PMOS) at tt, about 0.9 uW over the
+   column. Each driver now gives a short park pulse before the hold closes, which connects the gates
+   to vbn_park and vbp_park, copies of the hold levels with their own 6 pF. The gates stay at their
+   rails while frozen and in reset. The holds now open within 4.4 mV (VBN) and 6.5 mV (VBP) of rest at
+   every stage and corner.
+
+Park pulse shorter than the PMOS gates needed
+   The first park pulse lasted 4 ns at tt, and stage 1's PMOS gates reached only 1.12 V of their way
+   from 1.8 V to vbp_park near 0.8 V before the hold closed, so VBP still opened 25 mV high with the
+   extracted strip. The pulse now lasts about 9 ns (L 12 in its delay), and the park lines' capacitors
+   went from 3 to 6 pF, which halves their own dip.
+
+Hold closed before the park switches opened
+   With the longer park pulse the hold's NOR gate rose 0.7 ns before the park NOR fell, so the two
+   switches briefly joined vbn to the dipped vbn_park. The park pulse is now an input of the hold gate,
+   so the hold waits for it, 0.8 to 1.8 ns later at every corner.
+
+Power of 12.7 uW with the parked gates
+   With the gates parked at clean hold levels from 2 ns into the precharge half-tick, the held devices
+   conducted into their reset Ct at their full starting current until the Ct resets opened at 43 ns,
+   where the kicked levels of the rail parking had cut that current severalfold. The power bench read
+   12.73 uW at tt against 12. Opening the Ct resets earlier cost gain (141 V/V at tt and 116 at ff_hot
+   with the resets at 31 ns, because stages 2 to 4 then precharged longer). The park now starts about
+   21 ns into the half-tick, from the slow ramp that used to end the hold, and the hold ends on its own
+   slow inverter, so the Ct resets still open at 43 ns and the devices conduct for about 23 ns. That
+   gave 12.09 uW, and the vbp park copy's pull-down at 0.5 uA instead of 1 uA gave 11.27 uW.
+
+vbp replica current with the park copy
+   Once the park copy took the gates' charge, the vbp hold replica's 1 uA was no longer needed, and
+   cutting it to a quarter by a narrower diode and mirror moved vbp 95 mV up, because single narrow
+   devices do not scale. Both copies are now drawn as 1 um PMOS and 2 um NMOS units, four and eight
+   for the park copy and one and two for the replica, so they sit at the same level, and the replica's
+   L of 1.8 puts vbp within 4 mV of its old level at tt.
+
 Static logic inputs lost after a reset of the simulator
    After ``reset`` in ngspice's control language, d_cosim did not see logic inputs that were held high from
    the start, so a bench in bypass at code 32 ran at code 0 and read a trim error of about 3.5 mV as an

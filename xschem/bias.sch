@@ -423,7 +423,7 @@ C {devices/lab_pin.sym} 920 1920 2 0 {name=l88 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 880 1950 0 0 {name=l89 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 920 1980 2 0 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 1950 2 0 {name=l91 sig_type=std_logic lab=vss}
-T {two units against the park copy's eight, about 0.24 uA, as the park copy takes the gates' charge} 960 1930 0 0 0.2 0.2 {}
+T {two units against the park copy's six, about 0.24 uA, as the park copy takes the gates' charge} 960 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1750 0 0 {name=MQ1
 L=lbp
 W='wbp/4'
@@ -442,7 +442,7 @@ C {devices/lab_pin.sym} 920 1720 2 0 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 1750 0 0 {name=l93 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 920 1780 2 0 {name=l94 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 920 1750 2 0 {name=l95 sig_type=std_logic lab=vdd}
-T {hold replica, one unit against the park copy's four, so both sit at the same level} 960 1730 0 0 0.2 0.2 {}
+T {hold replica, one unit against the park copy's three, so both sit at the same level} 960 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1950 0 0 {name=C4 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 1920 0 0 {name=l96 sig_type=std_logic lab=z}
 C {devices/lab_pin.sym} 1200 1980 0 0 {name=l97 sig_type=std_logic lab=vbp}
@@ -513,7 +513,7 @@ C {devices/lab_pin.sym} 580 2850 0 0 {name=l211 sig_type=std_logic lab=ngate}
 C {devices/lab_pin.sym} 620 2880 2 0 {name=l212 sig_type=std_logic lab=zr}
 C {devices/lab_pin.sym} 620 2850 2 0 {name=l213 sig_type=std_logic lab=vss}
 T {own kick node, so park kicks never reach the vbp pull-down} 660 2830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 3050 0 0 {name=MZ3K[7:0]
+C {sky130_fd_pr/nfet_01v8.sym} 900 3050 0 0 {name=MZ3K[5:0]
 L=1
 W=2
 nf=1
@@ -531,8 +531,8 @@ C {devices/lab_pin.sym} 920 3020 2 0 {name=l214 sig_type=std_logic lab=vbp_park}
 C {devices/lab_pin.sym} 880 3050 0 0 {name=l215 sig_type=std_logic lab=zk}
 C {devices/lab_pin.sym} 920 3080 2 0 {name=l216 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 3050 2 0 {name=l217 sig_type=std_logic lab=vss}
-T {eight units, about 1 uA, takes the 0.3 uA that the PMOS gates push in} 960 3030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 2850 0 0 {name=MQ2[3:0]
+T {six units, about 0.75 uA, takes the 0.3 uA that the PMOS gates push in} 960 3030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2850 0 0 {name=MQ2[2:0]
 L=lbp
 W='wbp/4'
 nf=1
@@ -550,7 +550,7 @@ C {devices/lab_pin.sym} 920 2820 2 0 {name=l218 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 880 2850 0 0 {name=l219 sig_type=std_logic lab=vbp_park}
 C {devices/lab_pin.sym} 920 2880 2 0 {name=l220 sig_type=std_logic lab=vbp_park}
 C {devices/lab_pin.sym} 920 2850 2 0 {name=l221 sig_type=std_logic lab=vdd}
-T {four replica units} 960 2830 0 0 0.2 0.2 {}
+T {three replica units} 960 2830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3050 0 0 {name=C6 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3020 0 0 {name=l222 sig_type=std_logic lab=zk}
 C {devices/lab_pin.sym} 1200 3080 0 0 {name=l223 sig_type=std_logic lab=vbp_park}

@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 280 430 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {L 1.5 closes the hold after the freeze opens} 300 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MC2p[1:0]
-L=9.75
+L=8
 W=0.42
 nf=1
 mult=1
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=vdd,hold_x2
 C {devices/lab_pin.sym} 500 400 2 0 {name=l42 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 540 430 0 0 {name=l43 sig_type=std_logic lab=hold_x2,pre_late}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {Two L 9.75 in series set the hold time, about 15 ns at tt} 560 440 0 0 0.2 0.2 {}
+T {Two L 7.5 in series start the park about 20 ns into the precharge half-tick at tt, so the held gates conduct into the reset Ct only for the last 23 ns} 560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MC2n
 L=0.25
 W=0.42
@@ -283,7 +283,7 @@ C {devices/lab_pin.sym} 1320 370 0 0 {name=l53 sig_type=std_logic lab=pre_later_
 C {devices/lab_pin.sym} 1280 400 2 0 {name=l54 sig_type=std_logic lab=reset_ramp}
 C {devices/lab_pin.sym} 1320 430 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 400 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {Two L 9.75 in series ramp reset_ramp, so the Ct resets open about 40 ns into the precharge
+T {Two L 9.75 in series ramp reset_ramp, so the Ct resets open about 43 ns into the precharge
 half-tick and stages 2 to 4 precharge for about 80 ns before their release. Their own inverter
 keeps the long gates off pre_b, which times the hold.} 1080 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 200 0 0 {name=MEp
@@ -374,7 +374,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 570 0 0 {name=l57 sig_type=std_logic lab=vdd,hold_x,hold_y}
-C {devices/lab_pin.sym} -20 600 2 0 {name=l58 sig_type=std_logic lab=pre_d_b,park,pre_late}
+C {devices/lab_pin.sym} -20 600 2 0 {name=l58 sig_type=std_logic lab=pre_d_b,park,pre_e}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l59 sig_type=std_logic lab=hold_x,hold_y,hold}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MHn1
@@ -410,7 +410,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 540 570 0 0 {name=l65 sig_type=std_logic lab=hold}
-C {devices/lab_pin.sym} 500 600 2 0 {name=l66 sig_type=std_logic lab=pre_late}
+C {devices/lab_pin.sym} 500 600 2 0 {name=l66 sig_type=std_logic lab=pre_e}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {wide, so the slow pre_late ramp still opens the hold sharply} 560 640 0 0 0.2 0.2 {}
@@ -561,7 +561,7 @@ C {devices/lab_pin.sym} 1320 830 0 0 {name=l99 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 800 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {park pulse} -20 910 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MKDp
-L=12
+L=14
 W=0.42
 nf=1
 mult=1
@@ -575,10 +575,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 970 0 0 {name=l300 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} -20 1000 2 0 {name=l301 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} -20 1000 2 0 {name=l301 sig_type=std_logic lab=pre_s_b}
 C {devices/lab_pin.sym} 20 1030 0 0 {name=l302 sig_type=std_logic lab=pre_d}
 C {devices/lab_pin.sym} 20 1000 0 0 {name=l303 sig_type=std_logic lab=vdd}
-T {L 12 keeps the park switches on for about 8 ns, so the PMOS gates reach vbp_park before the hold closes} 40 1040 0 0 0.2 0.2 {}
+T {L 12 keeps the park switches on for about 9 ns, so the PMOS gates reach vbp_park before the hold closes} 40 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1000 0 0 {name=MKDn
 L=0.25
 W=0.42
@@ -594,7 +594,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 280 970 0 0 {name=l304 sig_type=std_logic lab=pre_d}
-C {devices/lab_pin.sym} 240 1000 2 0 {name=l305 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 240 1000 2 0 {name=l305 sig_type=std_logic lab=pre_s_b}
 C {devices/lab_pin.sym} 280 1030 0 0 {name=l306 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 1000 0 0 {name=l307 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1000 0 0 {name=MKEp
@@ -648,7 +648,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 970 0 0 {name=l316 sig_type=std_logic lab=vdd,park_x}
-C {devices/lab_pin.sym} 1020 1000 2 0 {name=l317 sig_type=std_logic lab=pre_b,pre_d}
+C {devices/lab_pin.sym} 1020 1000 2 0 {name=l317 sig_type=std_logic lab=pre_s_b,pre_d}
 C {devices/lab_pin.sym} 1060 1030 0 0 {name=l318 sig_type=std_logic lab=park_x,park}
 C {devices/lab_pin.sym} 1060 1000 0 0 {name=l319 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MKn1
@@ -666,7 +666,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 970 0 0 {name=l320 sig_type=std_logic lab=park}
-C {devices/lab_pin.sym} 1280 1000 2 0 {name=l321 sig_type=std_logic lab=pre_b}
+C {devices/lab_pin.sym} 1280 1000 2 0 {name=l321 sig_type=std_logic lab=pre_s_b}
 C {devices/lab_pin.sym} 1320 1030 0 0 {name=l322 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 1000 0 0 {name=l323 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 1000 0 0 {name=MKn2
@@ -706,3 +706,77 @@ C {devices/lab_pin.sym} 1280 600 2 0 {name=l331 sig_type=std_logic lab=park}
 C {devices/lab_pin.sym} 1320 630 0 0 {name=l332 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1320 600 0 0 {name=l333 sig_type=std_logic lab=vss}
 T {park in the hold gate, so the hold waits for the park switches to open} 1340 640 0 0 0.2 0.2 {}
+T {park start and hold end} -20 1110 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MLp
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l340 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1200 2 0 {name=l341 sig_type=std_logic lab=pre_late}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l342 sig_type=std_logic lab=pre_s_b}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l343 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=MLn
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 280 1170 0 0 {name=l344 sig_type=std_logic lab=pre_s_b}
+C {devices/lab_pin.sym} 240 1200 2 0 {name=l345 sig_type=std_logic lab=pre_late}
+C {devices/lab_pin.sym} 280 1230 0 0 {name=l346 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l347 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MJp
+L=12
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1170 0 0 {name=l348 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 500 1200 2 0 {name=l349 sig_type=std_logic lab=pre_d_b}
+C {devices/lab_pin.sym} 540 1230 0 0 {name=l350 sig_type=std_logic lab=pre_e}
+C {devices/lab_pin.sym} 540 1200 0 0 {name=l351 sig_type=std_logic lab=vdd}
+T {L 10 closes the hold for about 7 ns} 560 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1200 0 0 {name=MJn
+L=0.25
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l352 sig_type=std_logic lab=pre_e}
+C {devices/lab_pin.sym} 760 1200 2 0 {name=l353 sig_type=std_logic lab=pre_d_b}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l354 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 1200 0 0 {name=l355 sig_type=std_logic lab=vss}

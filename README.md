@@ -7,8 +7,8 @@ turns a step on its pixel column line into one bit at 500 kS/s. A fall of 1 mV r
 The signal path is a DC-blocking input, four fully differential charge-transfer amplifiers (CTAs) that
 amplify one after another, and a clocked latch comparator. A 6-bit twin MIM trim array injects a purely
 differential charge at the first stage's inputs, and a search in the column logic sets its code. A bias
-generator feeds the column sinks and the CTA gate hold levels. The logic sequences every phase from a
-4 MHz clock, on both edges.
+generator feeds the column sinks, the CTA gate hold levels and copies of them on which the gates are
+parked before each hold. The logic sequences every phase from a 4 MHz clock, on both edges.
 
 ```
  pixel column ─┬─ Cb+ 1.5 pF ─┬─ inp ─┐   ┌──────┐ ┌──────┐ ┌──────┐ ┌──────┐  ┌────────────┐
@@ -206,16 +206,23 @@ set, code_in is used as it is and the half-LSB unit stays off.
 | 1 | stage 1 released; the pixel and the trim array step |
 | 6, 7, 8 | stage 2 reset, precharged (stage 1 frozen), released (stage 1 shorted); the pixel returns at 8 |
 | 9, 10, 11 | stage 3 reset (the trim returns), precharged (stage 2 frozen), released (stage 2 shorted) |
-| 11 | stage 1 reset with its gates parked at the rails, inputs held at vpre |
+| 11 | stage 1 reset with its gates at their off rails, inputs held at vpre |
 | 12 | stage 1 precharged until its release at half-tick 1; stage 4 reset, comparator reset |
 | 13, 14 | stage 4 precharged (stage 3 frozen), released (stage 3 shorted); the search reads the decision at 14 |
 
 In reset the sequencer holds the count at half-tick 11, so the first conversion after release runs the
 whole stage 1 precharge. The stage drivers order the events inside a precharge half-tick: the freeze
-opens within 1 ns, the gate holds close about 2 ns after the half-tick starts and open at about 31 ns,
-and the Ct resets open at about 43 ns (tt). The input holds open at the start of half-tick 12, well
-before the gate holds open, so their charge stays on the coupling capacitors. The delays come
-from skewed inverters and two short series-PMOS ramps, with no RC ramp.
+opens within 1 ns and the gates float at their rails, the park switches connect the gates to vbn_park
+and vbp_park from about 21 to 30 ns, the gate holds close about 1 ns after the park switches open and
+open at about 37 ns, and the Ct resets open at about 43 ns (tt, driver bench on commit PARKCOMMIT).
+Parking late keeps the held devices from conducting into their reset Ct for more than about 23 ns. The
+park lines are copies of the hold levels with their own 6 pF, so they take the gates' swing from the
+rails, and the holds close on a step of a few tens of millivolts. VBN and VBP open within a few
+millivolts of rest (gain bench on commit PARKCOMMIT, listed under Other recorded runs), where gates
+parked at the rails left them up to 42 mV low and 52 mV high. The input
+holds open at the start of half-tick 12, well before the gate holds open, so their charge stays on the
+coupling capacitors. The delays come from skewed inverters and short series-PMOS ramps, with no RC
+ramp.
 
 ## Column model
 
