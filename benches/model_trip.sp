@@ -19,13 +19,12 @@ Lodix column trip at a bypassed code
 .param trim_span = 8.0m
 
 * Steps about the expected trip, one a conversion
-* Conversion 0 is warm-up. The measured ones straddle the trip by a full LSB, so the two outer
-* decisions check the interpolation, and the last takes the expected trip itself.
+* Conversion 0 is warm-up at the expected trip. The measured ones straddle it by a full LSB, so
+* both decisions check the interpolation.
 .param offset0 = 0
 .param offset1 = -100u
 .param offset2 = 100u
-.param offset3 = 0
-.param conversions = 4
+.param conversions = 3
 
 * Supplies and bench levels
 vdd vdd_source 0 {vdd}
@@ -61,8 +60,7 @@ vschedule schedule 0 pwl(0 0
 + {first_conversion + 1n} {trip_guess + offset0}
 + {first_conversion + 1*period} {trip_guess + offset0} {first_conversion + 1*period + 1n} {trip_guess + offset1}
 + {first_conversion + 2*period} {trip_guess + offset1} {first_conversion + 2*period + 1n} {trip_guess + offset2}
-+ {first_conversion + 3*period} {trip_guess + offset2} {first_conversion + 3*period + 1n} {trip_guess + offset3}
-+ {first_conversion + 4*period} {trip_guess + offset3} {first_conversion + 4*period + 1n} 0)
++ {first_conversion + 3*period} {trip_guess + offset2} {first_conversion + 3*period + 1n} 0)
 vreset_test reset_test 0 pwl(0 0 {t_release - 1.5u} 0 {t_release - 1.5u + 2n} 1 {t_release - 0.5u} 1 {t_release - 0.5u + 2n} 0)
 bstep step_drive 0 v = -v(injection) * (v(reset_test) * {test_step} + v(shape) * v(schedule))
 rstep step_drive fd_step 10k
@@ -144,6 +142,12 @@ xcolumn vdd 0 col colref vpre vtrim_lo vtrim_hi
 
 .control
 set num_threads=1
+
+* Keep the transient's truncation tolerance at its default
+* ngspice drops trtol from 7 to 1 for any circuit with XSPICE devices, which nearly doubles the
+* timepoints of this deck. Every other deck runs at 7, where reltol was chosen, and here 7 moves the
+* trip at ss_cold by 0.2 uV.
+set xtrtol=7
 save v(col) v(colref) v(dout) v(cal_busy) v(half) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 + v(xcolumn.strobe) v(xcolumn.xstrip.outp) v(xcolumn.xstrip.outn)
 

@@ -27,11 +27,14 @@ PARALLEL = 2
 # Conversions of benches/model_trip.sp ahead of the measured ones
 WARMUP = 1
 
-# Trip codes of the offset deck
+# Trip codes of benches/model_offset.sp
 # The LSB is the mean step over the 16 codes around mid-code, where calibrations end. The mean of
 # the two steps from 31 to 33 holds the MSB carry, which reads 81 uV at tt against 97 uV for the
 # next step, and a model built on it missed the transistors' trip at code 37 by 42 uV.
 OFFSET_CODES = (24, 32, 40)
+
+# Plausible slopes of a trip pair, as benches/offset.sp takes them
+FROZEN_GAIN = (100.0, 400.0)
 
 
 class BenchError(Exception):
@@ -82,17 +85,6 @@ def replace_line(text, pattern, replacement, what):
 def set_param(text, name, value):
     return replace_line(text, rf"^\.param {re.escape(name)} = .*$", f".param {name} = {value}",
                         f"parameter {name}")
-
-
-def set_code(text, code):
-    """Tie the offset deck's code lines to the bits of code."""
-    if not 0 <= code <= 63:
-        raise BenchError(f"code {code} is outside 0 to 63")
-    for bit in range(6):
-        level = "code_high" if code >> bit & 1 else "0"
-        text = replace_line(text, rf"^rcode{bit} \S+ code{bit} (\S+)$", rf"rcode{bit} {level} code{bit} \1",
-                            f"code resistor {bit}")
-    return text
 
 
 def deck(body, header, netlist, leaves):
@@ -198,10 +190,70 @@ def run_model(parameters, folder):
 
 # Figures
 
-def model_parameters(offset_logs, noise):
-    """Model parameters from the offset runs and the noise bench's figures."""
-    trips = {code: figure(offset_logs[code], "offset_uv", f"offset at code {code}") * 1e-6 for code in OFFSET_CODES}
-    gain = figure(offset_logs[32], "frozen_gain_vv", "offset at code 32")
+def read_offset_table(text):
+    """Table that benches/model_offset.sp writes: supply and one line for each conversion."""
+    table = {"conversions": {}}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        where = f"model_offset table line {line_number}"
+        if words[0] == "supply" and len(words) == 2:
+            table["supply"] = number(words[1], where)
+        elif words[0] == "conversion" and len(words) == 6:
+            index = int(number(words[1], where))
+            code = number(words[2], where)
+            if code != int(code):
+                raise BenchError(f"{where} has code {code}")
+            table["conversions"][index] = (int(code), *(number(word, where) for word in words[3:]))
+        else:
+            raise BenchError(f"{where} is not understood: {line!r}")
+
+    if "supply" not in table:
+        raise BenchError("the model_offset table has no supply line")
+    indices = sorted(table["conversions"])
+    if indices != list(range(len(indices))):
+        raise BenchError(f"the model_offset table holds conversions {indices}")
+    return table
+
+
+def offset_trips(table):
+    """Trip at each code from its last two conversions, and code 32's slope as the frozen gain."""
+    threshold = table["supply"] / 2
+    runs = {}
+    for index in sorted(table["conversions"]):
+        code, step, value, decision = table["conversions"][index]
+        runs.setdefault(code, []).append((step, value, decision))
+    if sorted(runs) != sorted(OFFSET_CODES):
+        raise BenchError(f"the model_offset table runs codes {sorted(runs)}, not {list(OFFSET_CODES)}")
+
+    trips = {}
+    slopes = {}
+    for code in OFFSET_CODES:
+        if len(runs[code]) < 2:
+            raise BenchError(f"code {code} has {len(runs[code])} conversion, and its trip needs two")
+        pair = [(step, value) for step, value, _ in runs[code][-2:]]
+        largest = max(abs(value) for _, value in pair)
+        if largest > LINEAR_INPUT:
+            raise BenchError(f"code {code}: a comparator input of {largest * 1e3:.0f} mV is beyond the linear range")
+        try:
+            trip, slope = interpolate_trip(pair)
+        except TableError as error:
+            raise BenchError(f"code {code}: {error}") from None
+        if not FROZEN_GAIN[0] <= slope <= FROZEN_GAIN[1]:
+            raise BenchError(f"code {code}: the trip pair gives {slope:.1f} V/V, outside {FROZEN_GAIN[0]:.0f} "
+                             f"to {FROZEN_GAIN[1]:.0f}")
+        disagreeing = contradictions([(step, decision > threshold) for step, _, decision in runs[code]], trip)
+        if disagreeing:
+            steps = ", ".join(f"{step * 1e6:.1f}" for step in disagreeing)
+            raise BenchError(f"code {code}: the decisions at {steps} uV contradict the trip of {trip * 1e6:.1f} uV")
+        trips[code] = trip
+        slopes[code] = slope
+    return trips, slopes[32]
+
+
+def model_parameters(trips, gain, noise):
+    """Model parameters from the trips, code 32's frozen gain and the noise bench's figures."""
     division = noise["input_division"]
     transfers = [noise[f"stage{stage}_x"] for stage in (1, 2, 3, 4)]
     lsb = (trips[40] - trips[24]) / 16
@@ -223,7 +275,7 @@ def model_parameters(offset_logs, noise):
     # No deck here measures the half unit, so it is taken at its nominal half LSB.
     parameters["half_v"] = lsb / 2
     parameters["noise_v"] = noise["noise_uv"] * 1e-6
-    return parameters, trips, gain
+    return parameters
 
 
 def model_result(log):
@@ -313,15 +365,17 @@ def main():
 
         # Block runs
         print(f"model bench: block runs at {corner}", flush=True)
-        offset_body = (ROOT / "benches/offset.sp").read_text()
-        noise_body = (ROOT / "benches/noise.sp").read_text()
-        jobs = [("noise", deck(noise_body, header, netlist, leaves))]
-        for code in OFFSET_CODES:
-            jobs.append((f"offset_code{code}", deck(set_code(offset_body, code), header, netlist, leaves)))
+        jobs = [(name, deck((ROOT / f"benches/{name}.sp").read_text(), header, netlist, leaves))
+                for name in ("noise", "model_offset")]
         logs = run_decks(jobs, folder)
         noise = noise_results((folder / "noise_table.txt").read_text())
-        offset_logs = {code: logs[f"offset_code{code}"] for code in OFFSET_CODES}
-        parameters, trips, gain = model_parameters(offset_logs, noise)
+        offset_table = read_offset_table((folder / "model_offset_table.txt").read_text())
+        for index, (code, step, value, decision) in sorted(offset_table["conversions"].items()):
+            reads = int(decision > offset_table["supply"] / 2)
+            print(f"model bench: conversion {index} at code {code} steps {step * 1e6:.1f} uV, comparator input "
+                  f"{value * 1e3:.3f} mV, reads {reads}")
+        trips, gain = offset_trips(offset_table)
+        parameters = model_parameters(trips, gain, noise)
         for code in OFFSET_CODES:
             print(f"trip{code}_uv = {trips[code] * 1e6:.2f}")
         print(f"frozen_gain_vv = {gain:.3f}")

@@ -1,6 +1,7 @@
 # Model bench parsing and arithmetic
 
 import math
+import re
 
 import model_bench
 import pytest
@@ -14,8 +15,13 @@ DIVISION = 0.635554
 STAGE_GAINS = (4.48605, 3.39476, 3.55825, 3.97636)
 
 
-def offset_logs():
-    return {code: (CASES / f"offset_code{code}.log").read_text() for code in (24, 32, 40)}
+# Trips and code 32's frozen gain of a model bench run at tt
+TRIPS = {24: -789.12e-6, 32: -18.52e-6, 40: 766.14e-6}
+FROZEN_GAIN = 166.441
+
+
+def offset_table_text():
+    return (CASES / "offset_table.txt").read_text()
 
 
 def noise():
@@ -29,31 +35,71 @@ def trip_table_text():
 # Parameters from the block runs
 
 def test_parameters_known_answer():
-    parameters, trips, gain = model_bench.model_parameters(offset_logs(), noise())
-    assert trips[24] == pytest.approx(-789.12e-6)
+    parameters = model_bench.model_parameters(TRIPS, FROZEN_GAIN, noise())
     assert parameters["voff_v"] == pytest.approx(-18.52e-6)
     assert parameters["lsb_v"] == pytest.approx(97.2041e-6, rel=1e-4)
     assert parameters["half_v"] == pytest.approx(48.602e-6, rel=1e-4)
-    assert gain == pytest.approx(166.441)
     cascade = parameters["division"] * math.prod(parameters[f"transfer{stage}"] * parameters[f"ratio{stage}"]
                                                  for stage in (1, 2, 3, 4))
     assert cascade == pytest.approx(166.441)
 
 
 def test_swapped_trips_fail():
-    logs = offset_logs()
-    logs[24], logs[40] = logs[40], logs[24]
+    trips = dict(TRIPS)
+    trips[24], trips[40] = trips[40], trips[24]
     with pytest.raises(model_bench.BenchError, match="LSB"):
-        model_bench.model_parameters(logs, noise())
+        model_bench.model_parameters(trips, FROZEN_GAIN, noise())
 
 
-@pytest.mark.parametrize("replacement", ["", "offset_uv = fast\n", "offset_uv = nan\n",
-                                         "offset_uv = -18.52\noffset_uv = -18.52\n"])
-def test_missing_or_garbled_offset_fails(replacement):
-    logs = offset_logs()
-    logs[32] = logs[32].replace("offset_uv = -18.52\n", replacement)
+# Trips of the offset run
+# The table's conversions lie on lines of 200, 180 and 190 V/V through -20, -820 and 780 uV.
+
+def test_offset_trips_known_answer():
+    trips, gain = model_bench.offset_trips(model_bench.read_offset_table(offset_table_text()))
+    assert trips[32] == pytest.approx(-20e-6, abs=1e-9)
+    assert trips[24] == pytest.approx(-820e-6, abs=1e-9)
+    assert trips[40] == pytest.approx(780e-6, abs=1e-9)
+    assert gain == pytest.approx(200.0, rel=1e-6)
+
+
+def test_offset_swapped_sign_fails():
+    lines = []
+    for line in offset_table_text().splitlines():
+        words = line.split()
+        if words[0] == "conversion":
+            words[4] = str(-float(words[4]))
+        lines.append(" ".join(words))
+    with pytest.raises(model_bench.BenchError, match="V/V"):
+        model_bench.offset_trips(model_bench.read_offset_table("\n".join(lines)))
+
+
+def test_offset_contradicting_decision_fails():
+    text = offset_table_text().replace("-0.0009 -0.0144 5.1e-09", "-0.0009 -0.0144 1.8")
+    with pytest.raises(model_bench.BenchError, match="contradict"):
+        model_bench.offset_trips(model_bench.read_offset_table(text))
+
+
+def test_offset_beyond_linear_range_fails():
+    text = offset_table_text().replace("0.0007 -0.0152", "0.0007 -0.3")
+    with pytest.raises(model_bench.BenchError, match="linear"):
+        model_bench.offset_trips(model_bench.read_offset_table(text))
+
+
+@pytest.mark.parametrize("old, new", [("supply 1.8\n", ""), ("conversion 2 32 8e-05 0.02 1.8\n", ""),
+                                      ("conversion 6 40", "conversion 6 41"), ("conversion 5 40", "conversion 5 4x"),
+                                      ("conversion 4 24", "conversion 4 24.5"), ("0.0036", "0.0O36"),
+                                      ("conversion 3 24", "conversion 3 32")])
+def test_missing_or_garbled_offset_table_fails(old, new):
+    text = offset_table_text().replace(old, new)
     with pytest.raises(model_bench.BenchError):
-        model_bench.model_parameters(logs, noise())
+        model_bench.offset_trips(model_bench.read_offset_table(text))
+
+
+def test_offset_deck_runs_each_code_twice_or_more():
+    text = (ROOT / "benches/model_offset.sp").read_text()
+    codes = [int(code) for code in re.findall(r"^let codes\[\d\] = (\d+)$", text, re.MULTILINE)]
+    assert sorted(set(codes)) == sorted(model_bench.OFFSET_CODES)
+    assert min(codes.count(code) for code in model_bench.OFFSET_CODES) >= 2
 
 
 def test_noise_known_answer():
@@ -103,9 +149,9 @@ def test_model_calibrates_to_its_parameters(tmp_path):
 
 def test_trip_known_answer():
     trip, slope, measured = model_bench.transistor_trip(model_bench.read_trip_table(trip_table_text()), 37)
-    assert trip == pytest.approx(469e-6, abs=0.1e-6)
-    assert slope == pytest.approx(165.0, rel=1e-3)
-    assert len(measured) == 4
+    assert trip == pytest.approx(469.257e-6, abs=0.01e-6)
+    assert slope == pytest.approx(165.178, rel=1e-4)
+    assert len(measured) == 2
 
 
 def test_trip_swapped_sign_fails():
@@ -125,13 +171,13 @@ def test_trip_at_another_code_fails():
 
 
 def test_contradicting_decision_fails():
-    text = trip_table_text().replace("0.000277 -0.03168 5.6e-09", "0.000277 -0.03168 1.8")
+    text = trip_table_text().replace("-0.0166833 5.74007E-09", "-0.0166833 1.8")
     with pytest.raises(model_bench.BenchError, match="contradict"):
         model_bench.transistor_trip(model_bench.read_trip_table(text), 37)
 
 
-@pytest.mark.parametrize("old, new", [("busy 0\n", ""), ("trim 3 5.9e-09\n", ""), ("conversion 2", "conversion 7"),
-                                      ("0.01782", "0.0l782"), ("supply 1.8", "supply")])
+@pytest.mark.parametrize("old, new", [("busy 0\n", ""), ("trim 3 5.41138E-09\n", ""), ("conversion 2", "conversion 7"),
+                                      ("0.0163686", "0.0l63686"), ("supply 1.8", "supply")])
 def test_missing_or_garbled_trip_table_fails(old, new):
     text = trip_table_text().replace(old, new)
     with pytest.raises(model_bench.BenchError):
@@ -139,19 +185,6 @@ def test_missing_or_garbled_trip_table_fails(old, new):
 
 
 # Decks and logs
-
-def test_set_code_ties_each_bit():
-    text = model_bench.set_code((ROOT / "benches/offset.sp").read_text(), 33)
-    assert "rcode5 code_high code5 2k" in text
-    assert "rcode1 0 code1 2k" in text
-    assert "rcode0 code_high code0 2k" in text
-
-
-def test_set_code_without_code_lines_fails():
-    text = (ROOT / "benches/offset.sp").read_text().replace("rcode3 0 code3 2k\n", "")
-    with pytest.raises(model_bench.BenchError):
-        model_bench.set_code(text, 31)
-
 
 def test_set_param_needs_one_line():
     text = (ROOT / "benches/model_trip.sp").read_text()
