@@ -81,7 +81,7 @@ cdout dout 0 5f
 .csparam factor_guess = {nominal_factor}
 .csparam conversion_count = {conversions}
 
-* KLU runs this deck about 1.6 times faster than the default solver, with the same figures
+* Use the KLU solver, as the offset bench does
 .option klu
 
 .control
@@ -92,8 +92,9 @@ save v(col) v(colref) v(dout) v(code5) v(code4) v(code3) v(xcolumn.strobe) v(xco
 * Search settings
 * Code 32 steps as benches/offset.sp does: toward the trip by what the comparator input predicts at
 * the slope of the last two conversions, or at 200 V/V, by 100 uV to 5 mV. The first conversion at
-* codes 24 and 40 aims at code 32's trip moved by 8 LSB, and the second at the zero that the first
-* predicts at code 32's slope, at least 100 uV away so that the pair gives its own slope.
+* code 24 aims 8 nominal LSB below code 32's trip, and the first at code 40 as far above it as code
+* 24's trip lies below. The second at each code aims at the zero that the first predicts at code 32's
+* slope, at least 100 uV away so that the pair gives its own slope.
 let conversions = conversion_count
 let least = 100e-6
 let gain_guess = 200
@@ -200,7 +201,7 @@ while k lt conversions
     let target = steps[k - 1] + directions[k - 1] * move
   end
 
-  * The first conversion of codes 24 and 40 aims 8 LSB from code 32's trip
+  * The first conversion at codes 24 and 40 aims from code 32's trip
   if k eq 3
     let slope32 = slope
     let zero32 = steps[2] - inputs[2] / slope32
