@@ -174,15 +174,17 @@ row says so and the item stands in ``signoff/pending``.
      - moderate
      - Each stage driver gives a park pulse of about 9 ns before the gate hold closes, which connects
        the gates to vbn_park and vbp_park, copies of the hold levels with their own 6 pF in the bias
-       generator. The gates stay at their off rails while frozen and in reset, so no current flows
-       through a reset Ct. Against their level 2 ns before each hold closed, VBN opens 4.4, 1.8, 1.8
-       and 2.7 mV low and VBP 4.7, 1.5, 1.7 and 2.1 mV high at stages 1 to 4 at tt, and at most 4.4 mV
-       (VBN) and 6.5 mV (VBP, stage 1 at ss_cold) at any stage and corner. Parking 150 mV beyond the hold
-       levels, as the plan had it, was not built, because it would have cut the kick only fivefold and
-       stage 1's NMOS and PMOS at those gate voltages carry 0.66 and 1.47 uA through their reset Ct
-       (tt).
+       generator. The gates stay at their off rails while frozen and in reset, and the park starts
+       about 21 ns into the precharge half-tick, so the held devices conduct into their reset Ct for
+       about 23 ns. Against their level 2 ns before each hold closed, VBN opens 4.5, 1.6, 2.1 and
+       3.1 mV low and VBP 5.5, 2.1, 1.9 and 2.6 mV high at stages 1 to 4 at tt, and at most 4.3 mV
+       (VBN) and 8.7 mV (VBP, stage 1) at ss_cold and 4.2 and 6.0 mV at ff_hot. The vbp park copy's
+       0.75 uA is a trade with the power row: 1 uA held stage 1's VBP within 6.4 mV at ss_cold but
+       gave 12.09 uW at tt. Parking 150 mV beyond the hold levels, as the plan had it, was not built,
+       because it would have cut the kick only fivefold and stage 1's NMOS and PMOS at those gate
+       voltages carry 0.66 and 1.47 uA through their reset Ct (tt).
      - gain bench, which prints VBN and VBP at each hold opening (``signoff sim signoff/lodix.toml gain``
-       on commit 03b7fa0 at each corner)
+       on commit f7c34b8 at each corner)
    * - 18
      - The noise bench referred each test charge through a capacitance taken from a voltage jump on a
        2 ns grid and through the gain of a step at half-tick 1, so an unstored gate read 1.0 to 1.3
@@ -241,9 +243,9 @@ row says so and the item stands in ``signoff/pending``.
        which at ss_cold lengthens the stage 1 NMOS's approach to subthreshold about 3.7 times and drops
        the gain toward 96 V/V.
      - serious
-     - As case 17. The hold levels are the bias generator's replicas, sampled within a few millivolts of
-       rest, and the cascade gain is 212.0 V/V at ss_cold with the extracted strip.
-     - gain bench at every corner (commit 03b7fa0)
+     - As case 17. The hold levels are the bias generator's replicas, sampled within 8.7 mV of rest,
+       and the cascade gain is 209.7 V/V at ss_cold with the extracted strip.
+     - gain bench at every corner (commit f7c34b8)
    * - 25
      - At ss_cold a W/L near 10 does not bring stages 2 to 4 into subthreshold within their half-tick.
      - serious
@@ -260,8 +262,8 @@ row says so and the item stands in ``signoff/pending``.
      - When stage 1's holds close, VBN falls from 0.69 to 0.64 V and VBP rises from 0.735 to 0.80 V,
        and the holds open about 27 ns later at those levels (cases 17 and 24, seen in waveforms).
      - serious
-     - As cases 17 and 24. Stage 1's holds now open with VBN 4.4 mV low and VBP 4.7 mV high at tt.
-     - gain bench, VBN and VBP at each hold opening (commit 03b7fa0)
+     - As cases 17 and 24. Stage 1's holds now open with VBN 4.5 mV low and VBP 5.5 mV high at tt.
+     - gain bench, VBN and VBP at each hold opening (commit f7c34b8)
    * - 28
      - The NMOS and PMOS tails do not balance. Over stage 1's window its outputs drift up by about
        120 mV in common mode, and any side-to-side mismatch of that net tail becomes offset.

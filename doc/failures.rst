@@ -185,14 +185,14 @@ Gates parked at the rails kicked the hold levels
    at that gate voltage still carries 0.66 uA (NMOS) and 1.47 uA (PMOS) at tt, about 0.9 uW over the
    column. Each driver now gives a short park pulse before the hold closes, which connects the gates
    to vbn_park and vbp_park, copies of the hold levels with their own 6 pF. The gates stay at their
-   rails while frozen and in reset. The holds now open within 4.4 mV (VBN) and 6.5 mV (VBP) of rest at
-   every stage and corner.
+   rails while frozen and in reset. The holds now open within 4.6 mV (VBN) and 8.7 mV (VBP) of rest at
+   every stage and corner, and within 5.6 mV at tt.
 
 Park pulse shorter than the PMOS gates needed
    The first park pulse lasted 4 ns at tt, and stage 1's PMOS gates reached only 1.12 V of their way
    from 1.8 V to vbp_park near 0.8 V before the hold closed, so VBP still opened 25 mV high with the
-   extracted strip. The pulse now lasts about 9 ns (L 12 in its delay), and the park lines' capacitors
-   went from 3 to 6 pF, which halves their own dip.
+   extracted strip. The pulse now lasts about 9 ns, and the park lines' capacitors went from 3 to 6 pF,
+   which halves their own dip.
 
 Hold closed before the park switches opened
    With the longer park pulse the hold's NOR gate rose 0.7 ns before the park NOR fell, so the two
@@ -207,12 +207,15 @@ Power of 12.7 uW with the parked gates
    with the resets at 31 ns, because stages 2 to 4 then precharged longer). The park now starts about
    21 ns into the half-tick, from the slow ramp that used to end the hold, and the hold ends on its own
    slow inverter, so the Ct resets still open at 43 ns and the devices conduct for about 23 ns. That
-   gave 12.09 uW, and the vbp park copy's pull-down at 0.5 uA instead of 1 uA gave 11.27 uW.
+   gave 12.09 uW. The vbp park copy's pull-down then went from 1 uA to 0.75 uA, which gives 11.63 uW
+   and lets VBP open 8.7 mV high at stage 1 at ss_cold instead of 6.4 mV. At 0.5 uA the power was
+   11.27 uW, but VBP opened 8 to 10 mV high at tt and ff_hot, and up to 20 mV at ss_cold when the
+   park diode was narrowed to offset the line's creep.
 
 vbp replica current with the park copy
    Once the park copy took the gates' charge, the vbp hold replica's 1 uA was no longer needed, and
    cutting it to a quarter by a narrower diode and mirror moved vbp 95 mV up, because single narrow
-   devices do not scale. Both copies are now drawn as 1 um PMOS and 2 um NMOS units, four and eight
+   devices do not scale. Both copies are now drawn as 1 um PMOS and 2 um NMOS units, three and six
    for the park copy and one and two for the replica, so they sit at the same level, and the replica's
    L of 1.8 puts vbp within 4 mV of its old level at tt.
 

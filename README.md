@@ -113,20 +113,20 @@ transient, KLU and the saved vectors add about 20 MB. The row stands in `signoff
 
 ## Strip layout
 
-The strip is one column of blocks 60 um wide and 283 um tall (16,983 um2), drawn by layout/strip.tcl
-from the block scripts beside it. From the bottom it holds the trim array (78 um), CTA stages 1 to 4
-(71, 37, 37 and 18 um) and the comparator (14 um). The differential signal runs up the middle on two
+The strip is one column of blocks 60 um wide and 285.2 um tall (17,109 um2), drawn by layout/strip.tcl
+from the block scripts beside it. From the bottom it holds the trim array (78.3 um), CTA stages 1 to 4
+(70.7, 51.1, 51.1 and 19.9 um) and the comparator (14.1 um), as the GDS of commit f7c34b8 gives them. The differential signal runs up the middle on two
 met2 lines at x = 29 and 31 um, and each stage's outputs continue as the next stage's inputs. vdd and
 vss run as met2 straps along both edges. Every control and bias line crosses its block on met1 and is
-labelled at the left edge, where the drivers sit. Each stage has its own vbn, vbp and vpre lines, which
-the level above joins.
+labelled at the left edge, where the drivers sit. Each stage has its own vbn, vbp, vpre, vbn_park and
+vbp_park lines, which the level above joins.
 
 Each block draws its n side as the mirror image of its p side about the centre line. The trim array
 places each side's 1.85 um units in a grid of 9 by 16, whose inner 7 by 14 are active and point
 symmetric, so every bit above bit 0 has its centroid at the centre, and a ring of dummy units tied to
 vss surrounds it. The comparator's input pair shares one diffusion with a shorted dummy gate at each
 end. DRC (Magic's full rules and the kit's KLayout deck, antennas and density not run) and LVS
-(223 devices, 67 ports) are clean in the same run.
+(310 devices and 73 ports as netgen counts them, commit f7c34b8) are clean in the same run.
 
 ![Strip layout, trim at the bottom and comparator at the top](doc/strip_layout.png)
 
@@ -223,12 +223,12 @@ In reset the sequencer holds the count at half-tick 11, so the first conversion 
 whole stage 1 precharge. The stage drivers order the events inside a precharge half-tick: the freeze
 opens within 1 ns and the gates float at their rails, the park switches connect the gates to vbn_park
 and vbp_park from about 21 to 30 ns, the gate holds close about 1 ns after the park switches open and
-open at about 37 ns, and the Ct resets open at about 43 ns (tt, driver bench on commit PARKCOMMIT).
+open at about 37 ns, and the Ct resets open at about 43 ns (tt, driver bench on commit f7c34b8).
 Parking late keeps the held devices from conducting into their reset Ct for more than about 23 ns. The
 park lines are copies of the hold levels with their own 6 pF, so they take the gates' swing from the
-rails, and the holds close on a step of a few tens of millivolts. VBN and VBP open within a few
-millivolts of rest (gain bench on commit PARKCOMMIT, listed under Other recorded runs), where gates
-parked at the rails left them up to 42 mV low and 52 mV high. The input
+rails, and the holds close on a step of a few tens of millivolts. VBN opens within 4.6 mV and VBP
+within 5.6 mV of rest at tt, and VBP within 8.7 mV at ss_cold (gain bench on commit f7c34b8), where
+gates parked at the rails left them up to 42 mV low and 52 mV high. The input
 holds open at the start of half-tick 12, well before the gate holds open, so their charge stays on the
 coupling capacitors. The delays come from skewed inverters and short series-PMOS ramps, with no RC
 ramp.
