@@ -22,22 +22,29 @@ Lodix strip gain from its input to the comparator input
 
 * Driver edges at ss_cold, tt and ff_hot
 * These are the drivers' outputs at the strip's ports in the column around the extracted strip,
-* measured in the strip bench of commit 7275a72 with every control port saved (signoff sim
-* signoff/strip.toml strip at each corner). A delay runs from the half-tick edge to the 50% crossing,
-* and an edge is a 10-90% time. Stage 1's values stand for every stage, and in this bench every
-* control port crosses 50% within 1.2 ns of the column's.
+* measured in the strip bench of commit 7275a72, and the park, hold and reset edges again on the
+* column of commit 03b7fa0, with every control port saved (signoff sim signoff/strip.toml strip at
+* each corner). A delay runs from the half-tick edge to the 50% crossing, and an edge is a 10-90%
+* time. Stage 1's values stand for every stage, and in this bench every control port crosses 50%
+* within 0.6 ns of the column's. As each precharge of stages 2 to 4 ends, the column's hold line
+* pulses to 0.56 to 1.06 V for about 0.4 ns, below the hold switches' threshold, and the sources
+* leave the pulse out.
 .param buffer_delay = {by_corner(0.9n, 0.75n, 0.65n)}
 .param inverter_delay = {by_corner(0.6n, 0.5n, 0.45n)}
 .param fast_edge = {by_corner(0.4n, 0.35n, 0.3n)}
-.param hold_close = {by_corner(4.51n, 2.07n, 1.53n)}
-.param hold_close_edge = {by_corner(7.56n, 1.75n, 0.98n)}
-.param hold_open = {by_corner(44.78n, 32.55n, 26.90n)}
-.param hold_open_edge = {by_corner(3.60n, 2.80n, 2.53n)}
-.param hold_b_close = {by_corner(6.34n, 2.62n, 1.87n)}
-.param hold_b_open = {by_corner(46.58n, 33.60n, 27.58n)}
-.param reset_open = {by_corner(62.61n, 43.39n, 34.41n)}
-.param reset_b_open = {by_corner(62.14n, 43.07n, 34.18n)}
-.param reset_b_open_edge = {by_corner(1.35n, 1.06n, 0.86n)}
+.param park_rise = {by_corner(3.33n, 2.66n, 2.26n)}
+.param park_rise_edge = {by_corner(1.80n, 1.49n, 1.30n)}
+.param park_fall = {by_corner(17.10n, 12.23n, 9.58n)}
+.param park_fall_edge = {by_corner(2.51n, 2.06n, 1.84n)}
+.param hold_close = {by_corner(18.85n, 13.34n, 10.36n)}
+.param hold_close_edge = {by_corner(2.04n, 1.56n, 1.31n)}
+.param hold_open = {by_corner(44.77n, 31.11n, 24.08n)}
+.param hold_open_edge = {by_corner(3.72n, 3.06n, 3.03n)}
+.param hold_b_close = {by_corner(19.63n, 13.85n, 10.74n)}
+.param hold_b_open = {by_corner(46.58n, 32.23n, 24.83n)}
+.param reset_open = {by_corner(62.57n, 43.39n, 34.44n)}
+.param reset_b_open = {by_corner(62.09n, 43.07n, 34.20n)}
+.param reset_b_open_edge = {by_corner(1.48n, 1.12n, 0.87n)}
 .param short_close = {by_corner(3.41n, 2.56n, 2.11n)}
 .param short_close_edge = {by_corner(2.04n, 1.56n, 1.27n)}
 .param short_b_close = {by_corner(4.21n, 3.10n, 2.51n)}
@@ -45,15 +52,15 @@ Lodix strip gain from its input to the comparator input
 .param short_b_open = {by_corner(2.51n, 1.79n, 1.44n)}
 .param strobe_rise = {by_corner(2.42n, 1.97n, 1.70n)}
 .param strobe_rise_edge = {by_corner(0.94n, 0.75n, 0.62n)}
-.param step_rise = {by_corner(37.24n, 25.61n, 19.45n)}
+.param step_rise = {by_corner(37.00n, 25.61n, 19.45n)}
 .param step_rise_edge = {by_corner(2.13n, 1.52n, 1.30n)}
 .param step_fall = {by_corner(2.20n, 1.66n, 1.45n)}
 .param step_fall_edge = {by_corner(0.80n, 0.82n, 0.80n)}
-.param step_b_fall = {by_corner(37.95n, 26.08n, 19.81n)}
+.param step_b_fall = {by_corner(37.71n, 26.08n, 19.81n)}
 .param step_b_rise = {by_corner(3.01n, 2.18n, 1.82n)}
-.param on5_rise = {by_corner(39.46n, 27.09n, 20.56n)}
+.param on5_rise = {by_corner(39.22n, 27.09n, 20.56n)}
 .param on5_fall = {by_corner(5.73n, 3.86n, 3.06n)}
-.param off5_fall = {by_corner(38.42n, 26.44n, 20.12n)}
+.param off5_fall = {by_corner(38.18n, 26.44n, 20.12n)}
 .param off5_fall_edge = {by_corner(1.52n, 1.39n, 1.28n)}
 .param off5_rise = {by_corner(4.75n, 3.29n, 2.65n)}
 .param off5_rise_edge = {by_corner(3.99n, 2.76n, 2.25n)}
@@ -67,16 +74,18 @@ vdrive drive vss pulse({idle} {active} {on - on_edge/1.6} {on_edge/0.8} {off_edg
 rdrive drive line {driver}
 .ends control
 
-* Reset, gate hold, release and freeze lines of one stage
-* The stage is reset from half-tick rst and precharged in the next one, where the gate holds close
-* and open and then the Ct resets open. rel_end and frz_end may pass the end of the conversion, so
-* such a line starts low in the first conversion, as the logic's phase does.
-.subckt stage_lines reset reset_b hold hold_b release release_b freeze freeze_b vss
+* Reset, park, gate hold, release and freeze lines of one stage
+* The stage is reset from half-tick rst and precharged in the next one, where the gates are parked,
+* the gate holds close and open, and then the Ct resets open. rel_end and frz_end may pass the end
+* of the conversion, so such a line starts low in the first conversion, as the logic's phase does.
+.subckt stage_lines reset reset_b park hold hold_b release release_b freeze freeze_b vss
 + rst=0 rel=0 rel_end=0 frz=0 frz_end=0
 xreset reset vss control on={t0 + rst*h + buffer_delay} off={t0 + (rst + 1)*h + reset_open}
 + on_edge={fast_edge} off_edge={fast_edge} active={vdd} idle=0
 xreset_b reset_b vss control on={t0 + rst*h + inverter_delay} off={t0 + (rst + 1)*h + reset_b_open}
 + on_edge={fast_edge} off_edge={reset_b_open_edge} active=0 idle={vdd}
+xpark park vss control on={t0 + (rst + 1)*h + park_rise} off={t0 + (rst + 1)*h + park_fall}
++ on_edge={park_rise_edge} off_edge={park_fall_edge} active={vdd} idle=0
 xhold hold vss control on={t0 + (rst + 1)*h + hold_close} off={t0 + (rst + 1)*h + hold_open}
 + on_edge={hold_close_edge} off_edge={hold_open_edge} active={vdd} idle=0
 xhold_b hold_b vss control on={t0 + (rst + 1)*h + hold_b_close} off={t0 + (rst + 1)*h + hold_b_open}
@@ -101,15 +110,23 @@ xshort_b short_b vss control on={t0 + sh*h + short_b_close} off={t0 + sh_end*h +
 .ends short_lines
 
 * Bias line behind the generator's output impedance
-* A buffer holds the replica's level, a static path and an optional series RC set the impedance, and
-* the generator's 38 um MIM and the 250 um route beside the strip decouple the line. The static path
-* is r_static for small kicks and pulls back as the sinh of the kick over swing for large ones.
-.subckt bias_line replica line rail r_static=100k r_fast=100k c_fast=0 swing=1
+* A buffer holds the replica's level, a static path and up to two series RC branches set the
+* impedance, and the generator's MIM (decap um a side) and the 250 um route beside the strip
+* decouple the line. The static path is r_static for small kicks. For large ones each of its two
+* devices follows the exponential of the kick over swing, and pull_up is the share of the
+* conductance from the device that pulls the line up. A follower and its diode share it equally
+* (0.5, a sinh), and a diode over a fixed sink holds it all (1), so the pull-down stays at the
+* sink's current.
+.subckt bias_line replica line rail r_static=100k r_fast=100k c_fast=0 r_slow=100k c_slow=0
++ swing=1 pull_up=0.5 decap=38
 elevel level 0 replica 0 1
-bstatic level line i = {swing/r_static} * sinh((v(level) - v(line)) / {swing})
+bstatic level line i = {swing/r_static} * ({pull_up} * exp((v(level) - v(line)) / {swing})
++ - (1 - {pull_up}) * exp((v(line) - v(level)) / {swing}) + 1 - 2 * {pull_up})
 rfast level fast {r_fast}
 cfast fast line {c_fast}
-xdecap line rail sky130_fd_pr__cap_mim_m3_1 W=38 L=38 MF=1 m=1
+rslow level slow {r_slow}
+cslow slow line {c_slow}
+xdecap line rail sky130_fd_pr__cap_mim_m3_1 W={decap} L={decap} MF=1 m=1
 croute line 0 25f
 .ends bias_line
 
@@ -136,27 +153,39 @@ xreference ptat reference_sense 0 sky130_fd_pr__res_high_po W=0.35 L=396 mult=1 
 vreference reference_sense 0 0
 
 * Hold level replicas
-* Each is the generator's own diode (vbn 0.42/10, vbp 4/1) at about the generator's current ratio.
-* Against the generator's operating point, run beside them, they read vbn 0.3, -0.6 and -1.6 mV
-* and vbp 1.1, 1.3 and -2.0 mV off at ss_cold, tt and ff_hot.
+* Each is the generator's own diode (vbn 0.42/10, vbp 1/1.8) at about the generator's current
+* ratio. Against the generator's operating point, run beside them, they read vbn 0.3, -0.6 and
+* -1.6 mV and vbp -1.3, 1.5 and -0.4 mV off at ss_cold, tt and ff_hot. The generator's park levels
+* are copies at the same current density and sit within 1 uV of the hold levels, so they share the
+* replicas.
 fvbn vdd vbn_replica vreference 1.015
 xmvbn vbn_replica vbn_replica 0 0 sky130_fd_pr__nfet_01v8 L=10 W=0.42 nf=1 ad=0.1218 as=0.1218
 + pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 mult=1 m=1
-fvbp vbp_replica 0 vreference 8.2
-xmvbp vbp_replica vbp_replica vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16
-+ pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+fvbp vbp_replica 0 vreference 1.95
+xmvbp vbp_replica vbp_replica vdd vdd sky130_fd_pr__pfet_01v8 L=1.8 W=1 nf=1 ad=0.29 as=0.29
++ pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 mult=1 m=1
 
-* Hold lines
+* Hold and park lines
 * The impedances are fits to the generator's small-signal output impedance (an AC run of the bias
-* cell at each corner) from 1 kHz to 1 GHz, within 4% for vbn and 0.1% for vbp, where the capacitor
-* from vbp to the gate of its sink lowers it above 100 kHz. The generator's follower and diode pull
-* vbn back harder than a resistor after the 45 mV kick of stage 1's holds, so vbn's swing is fitted
-* to the column. With it, vbn and vbp at every hold opening come within 1.3 and 3.6 mV of those in
-* the column at ss_cold, 1.4 and 2.8 mV at tt and 2.2 and 3.6 mV at ff_hot.
-xvbn vbn_replica vbn 0 bias_line r_static={by_corner(120.6k, 102.9k, 89.9k)}
+* cell at each corner) from 1 kHz to 100 MHz, within 1.4% for vbn, 2.7% for vbn_park and 3.6% for
+* vbp and vbp_park, where the capacitor from each vbp line to the gate of its sink lowers it above
+* 10 kHz. The followers and diodes on vbn and vbn_park pull back harder than a resistor after a
+* large kick. The park pulses lift vbp_park by up to 47 mV, which turns its diodes off, so its
+* static path takes the diode's shape with a swing fitted to the column's mean vbp_park over a
+* conversion. With them, vbn and vbp at every hold opening come within 0.3 and 0.7 mV of those in
+* the column at ss_cold, 1.0 and 2.0 mV at tt and 1.8 and 2.9 mV at ff_hot, and vbn_park and
+* vbp_park at every park release within 3.3 mV.
+xvbn vbn_replica vbn 0 bias_line r_static={by_corner(241.8k, 206.9k, 180.4k)}
 + swing={by_corner(28m, 30m, 32m)}
-xvbp vbp_replica vbp vdd bias_line r_static={by_corner(72.5k, 66.5k, 61.8k)}
-+ r_fast={by_corner(55.6k, 48.7k, 45.4k)} c_fast={by_corner(16.3p, 11.0p, 8.31p)}
+xvbp vbp_replica vbp vdd bias_line r_static={by_corner(367.0k, 316.8k, 287.3k)}
++ r_fast={by_corner(192.3k, 142.4k, 118.3k)} c_fast={by_corner(1.21p, 0.90p, 0.72p)}
++ r_slow={by_corner(1372k, 943.8k, 741.9k)} c_slow={by_corner(2.12p, 1.87p, 1.41p)}
+xvbn_park vbn_replica vbn_park 0 bias_line r_static={by_corner(121.6k, 104.6k, 91.1k)}
++ swing={by_corner(28m, 30m, 32m)} decap=54
+xvbp_park vbp_replica vbp_park vdd bias_line r_static={by_corner(89.5k, 79.2k, 71.8k)}
++ r_fast={by_corner(88.8k, 67.2k, 62.3k)} c_fast={by_corner(4.48p, 4.04p, 3.37p)}
++ r_slow={by_corner(509.6k, 403.7k, 347.9k)} c_slow={by_corner(7.99p, 5.49p, 3.23p)}
++ swing={by_corner(95m, 120m, 145m)} pull_up=1 decap=54
 
 * Column lines from a source in place of the pixels
 * The column falls by size at half-tick 1 and returns at half-tick 8, as a pixel step does. The
@@ -185,13 +214,13 @@ xmhold_n_b inn inhold_b vpre vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74
 + ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 mult=1 m=1
 
 * Stage lines
-xstage1 reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b 0 stage_lines
+xstage1 reset1 reset1_b park1 hold1 hold1_b release1 release1_b freeze1 freeze1_b 0 stage_lines
 + rst=11 rel=1 rel_end=11 frz=7 frz_end=12
-xstage2 reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b 0 stage_lines
+xstage2 reset2 reset2_b park2 hold2 hold2_b release2 release2_b freeze2 freeze2_b 0 stage_lines
 + rst=6 rel=8 rel_end=22 frz=10 frz_end=23
-xstage3 reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b 0 stage_lines
+xstage3 reset3 reset3_b park3 hold3 hold3_b release3 release3_b freeze3 freeze3_b 0 stage_lines
 + rst=9 rel=11 rel_end=25 frz=13 frz_end=26
-xstage4 reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b 0 stage_lines
+xstage4 reset4 reset4_b park4 hold4 hold4_b release4 release4_b freeze4 freeze4_b 0 stage_lines
 + rst=12 rel=14 rel_end=28 frz=0 frz_end=13
 xshort1 short1 short1_b 0 short_lines sh=8 sh_end=11
 xshort2 short2 short2_b 0 short_lines sh=11 sh_end=22
@@ -235,11 +264,12 @@ roff0 high_source off0 {weak_driver}
 rhalf_off high_source half_off {weak_driver}
 
 * Strip under test
-xstrip inp inn vbn vbp vpre vtrim_lo vtrim_hi on5 on4 on3 on2 on1 on0 off5 off4 off3 off2 off1 off0
-+ half_on half_off step step_b reset1 reset1_b hold1 hold1_b release1 release1_b freeze1 freeze1_b
-+ short1 short1_b reset2 reset2_b hold2 hold2_b release2 release2_b freeze2 freeze2_b short2 short2_b
-+ reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b short3 short3_b reset4 reset4_b
-+ hold4 hold4_b release4 release4_b freeze4 freeze4_b short4 short4_b strobe dout vdd 0 strip
+xstrip inp inn vbn vbp vpre vbn_park vbp_park vtrim_lo vtrim_hi on5 on4 on3 on2 on1 on0 off5 off4
++ off3 off2 off1 off0 half_on half_off step step_b reset1 reset1_b hold1 hold1_b release1 release1_b
++ freeze1 freeze1_b short1 short1_b reset2 reset2_b hold2 hold2_b release2 release2_b freeze2
++ freeze2_b short2 short2_b reset3 reset3_b hold3 hold3_b release3 release3_b freeze3 freeze3_b
++ short3 short3_b reset4 reset4_b hold4 hold4_b release4 release4_b freeze4 freeze4_b short4
++ short4_b park1 park2 park3 park4 strobe dout vdd 0 strip
 
 * Bench values for the control script
 .csparam t_first = {t0}
