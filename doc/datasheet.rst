@@ -172,12 +172,12 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - 4.52
      - 3.24
      - met
-   * - strip gain, V/V, strip alone
+   * - strip gain, V/V, strip alone (``signoff run signoff/strip.toml`` on commit 68ea437)
      - at least 120
-     - 275.1
-     - 340.2
-     - 222.8
-     - open
+     - 267.3
+     - 377.5
+     - 208.4
+     - met
    * - trim LSB through the pixel path, uV
      - 90 to 110
      - 97.9
@@ -198,10 +198,10 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - met
 
 Open rows stand in the project's pending list with their reasons. The seven ss_cold samples without a
-value give no linear pair of conversions within 100 to 400 V/V. The strip gain is measured on the
-extracted strip but in a bench that also holds the undrawn column around it. The noise is an estimate
-from .noise and sampled kT/C, because ngspice has no periodic noise analysis, and it is led by stage 1's
-transfer noise.
+value give no linear pair of conversions within 100 to 400 V/V. The strip gain is measured in a bench
+that holds the extracted strip alone, driven with the drivers' edges and the bias generator's levels
+and impedance. The noise is an estimate from .noise and sampled kT/C, because ngspice has no periodic
+noise analysis, and it is led by stage 1's transfer noise.
 
 The decisions and the comparator input at the strobe for steps of 400, 500 and 600 uV after
 calibration, from the column bench of the same run (filled markers read 1):
