@@ -23,28 +23,26 @@ Lodix strip gain from its input to the comparator input
 * Driver edges at ss_cold, tt and ff_hot
 * These are the drivers' outputs at the strip's ports in the column around the extracted strip,
 * measured in the strip bench of commit 7275a72, and the park, hold and reset edges again on the
-* column of commit 03b7fa0, with every control port saved (signoff sim signoff/strip.toml strip at
-* each corner). A delay runs from the half-tick edge to the 50% crossing, and an edge is a 10-90%
-* time. Stage 1's values stand for every stage, and in this bench every control port crosses 50%
-* within 0.6 ns of the column's. As each precharge of stages 2 to 4 ends, the column's hold line
-* pulses to 0.56 to 1.06 V for about 0.4 ns, below the hold switches' threshold, and the sources
-* leave the pulse out.
+* column of commit f7c34b8 in a copy of that bench, with every control port saved. A delay runs from
+* the half-tick edge to the 50% crossing, and an edge is a 10-90% time. Stage 1's values stand for
+* every stage, and in this bench every control port crosses 50% within 0.4 ns of the column's,
+* except that the column's holds of stages 2 to 4 open 0.5 to 1.1 ns after stage 1's.
 .param buffer_delay = {by_corner(0.9n, 0.75n, 0.65n)}
 .param inverter_delay = {by_corner(0.6n, 0.5n, 0.45n)}
 .param fast_edge = {by_corner(0.4n, 0.35n, 0.3n)}
-.param park_rise = {by_corner(3.33n, 2.66n, 2.26n)}
-.param park_rise_edge = {by_corner(1.80n, 1.49n, 1.30n)}
-.param park_fall = {by_corner(17.10n, 12.23n, 9.58n)}
-.param park_fall_edge = {by_corner(2.51n, 2.06n, 1.84n)}
-.param hold_close = {by_corner(18.85n, 13.34n, 10.36n)}
-.param hold_close_edge = {by_corner(2.04n, 1.56n, 1.31n)}
-.param hold_open = {by_corner(44.77n, 31.11n, 24.08n)}
-.param hold_open_edge = {by_corner(3.72n, 3.06n, 3.03n)}
-.param hold_b_close = {by_corner(19.63n, 13.85n, 10.74n)}
-.param hold_b_open = {by_corner(46.58n, 32.23n, 24.83n)}
-.param reset_open = {by_corner(62.57n, 43.39n, 34.44n)}
-.param reset_b_open = {by_corner(62.09n, 43.07n, 34.20n)}
-.param reset_b_open_edge = {by_corner(1.48n, 1.12n, 0.87n)}
+.param park_rise = {by_corner(30.38n, 20.98n, 16.16n)}
+.param park_rise_edge = {by_corner(1.47n, 1.19n, 1.05n)}
+.param park_fall = {by_corner(44.53n, 30.28n, 23.04n)}
+.param park_fall_edge = {by_corner(2.70n, 2.24n, 2.03n)}
+.param hold_close = {by_corner(46.35n, 31.40n, 23.83n)}
+.param hold_close_edge = {by_corner(1.96n, 1.46n, 1.23n)}
+.param hold_open = {by_corner(55.85n, 37.28n, 28.15n)}
+.param hold_open_edge = {by_corner(2.15n, 1.80n, 1.70n)}
+.param hold_b_close = {by_corner(47.11n, 31.90n, 24.19n)}
+.param hold_b_open = {by_corner(57.19n, 38.13n, 28.72n)}
+.param reset_open = {by_corner(62.65n, 43.44n, 34.44n)}
+.param reset_b_open = {by_corner(62.17n, 43.13n, 34.20n)}
+.param reset_b_open_edge = {by_corner(1.35n, 1.02n, 0.87n)}
 .param short_close = {by_corner(3.41n, 2.56n, 2.11n)}
 .param short_close_edge = {by_corner(2.04n, 1.56n, 1.27n)}
 .param short_b_close = {by_corner(4.21n, 3.10n, 2.51n)}
@@ -167,25 +165,25 @@ xmvbp vbp_replica vbp_replica vdd vdd sky130_fd_pr__pfet_01v8 L=1.8 W=1 nf=1 ad=
 
 * Hold and park lines
 * The impedances are fits to the generator's small-signal output impedance (an AC run of the bias
-* cell at each corner) from 1 kHz to 100 MHz, within 1.4% for vbn, 2.7% for vbn_park and 3.6% for
+* cell at each corner) from 1 kHz to 100 MHz, within 1.4% for vbn, 2.7% for vbn_park and 3.3% for
 * vbp and vbp_park, where the capacitor from each vbp line to the gate of its sink lowers it above
 * 10 kHz. The followers and diodes on vbn and vbn_park pull back harder than a resistor after a
-* large kick. The park pulses lift vbp_park by up to 47 mV, which turns its diodes off, so its
+* large kick. The park pulses lift vbp_park by up to 45 mV, which turns its diodes off, so its
 * static path takes the diode's shape with a swing fitted to the column's mean vbp_park over a
-* conversion. With them, vbn and vbp at every hold opening come within 0.3 and 0.7 mV of those in
-* the column at ss_cold, 1.0 and 2.0 mV at tt and 1.8 and 2.9 mV at ff_hot, and vbn_park and
-* vbp_park at every park release within 3.3 mV.
+* conversion. With them, vbn and vbp at every hold opening come within 0.5 and 2.3 mV of those in
+* the column at ss_cold, 1.2 and 1.7 mV at tt and 2.0 and 3.9 mV at ff_hot, and vbn_park and
+* vbp_park at every park release within 3.5 mV.
 xvbn vbn_replica vbn 0 bias_line r_static={by_corner(241.8k, 206.9k, 180.4k)}
 + swing={by_corner(28m, 30m, 32m)}
 xvbp vbp_replica vbp vdd bias_line r_static={by_corner(367.0k, 316.8k, 287.3k)}
-+ r_fast={by_corner(192.3k, 142.4k, 118.3k)} c_fast={by_corner(1.21p, 0.90p, 0.72p)}
-+ r_slow={by_corner(1372k, 943.8k, 741.9k)} c_slow={by_corner(2.12p, 1.87p, 1.41p)}
++ r_fast={by_corner(194.9k, 143.3k, 131.3k)} c_fast={by_corner(1.19p, 0.90p, 0.76p)}
++ r_slow={by_corner(1382k, 859.3k, 800.8k)} c_slow={by_corner(2.09p, 1.89p, 1.27p)}
 xvbn_park vbn_replica vbn_park 0 bias_line r_static={by_corner(121.6k, 104.6k, 91.1k)}
 + swing={by_corner(28m, 30m, 32m)} decap=54
-xvbp_park vbp_replica vbp_park vdd bias_line r_static={by_corner(89.5k, 79.2k, 71.8k)}
-+ r_fast={by_corner(88.8k, 67.2k, 62.3k)} c_fast={by_corner(4.48p, 4.04p, 3.37p)}
-+ r_slow={by_corner(509.6k, 403.7k, 347.9k)} c_slow={by_corner(7.99p, 5.49p, 3.23p)}
-+ swing={by_corner(95m, 120m, 145m)} pull_up=1 decap=54
+xvbp_park vbp_replica vbp_park vdd bias_line r_static={by_corner(122.3k, 105.6k, 93.4k)}
++ r_fast={by_corner(110.4k, 86.3k, 73.7k)} c_fast={by_corner(3.48p, 2.96p, 2.32p)}
++ r_slow={by_corner(587.7k, 465.0k, 412.3k)} c_slow={by_corner(7.45p, 3.54p, 2.68p)}
++ swing={by_corner(85m, 120m, 145m)} pull_up=1 decap=54
 
 * Column lines from a source in place of the pixels
 * The column falls by size at half-tick 1 and returns at half-tick 8, as a pixel step does. The
