@@ -172,11 +172,11 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - 4.52
      - 3.24
      - met
-   * - strip gain, V/V, strip alone (``signoff run signoff/strip.toml`` on commit 68ea437)
+   * - strip gain, V/V, strip alone (``signoff run signoff/strip.toml`` on commit 5306636)
      - at least 120
-     - 267.3
-     - 377.5
-     - 208.4
+     - 267.2
+     - 375.3
+     - 208.2
      - met
    * - trim LSB through the pixel path, uV
      - 90 to 110

@@ -40,7 +40,7 @@ before trim, and every other column figure after calibration.
 | power, uW | at most 12 | 10.65 | | | met |
 | bias_startup_time, us | at most 20 | 3.87 | 4.52 | 3.24 | met |
 | bias_startup_current, uA | at least 0.5 | 4.19 | 2.96 | 5.54 | met |
-| strip_gain, V/V, extracted strip alone (`signoff run signoff/strip.toml` on commit 68ea437) | at least 120 | 267.3 | 377.5 | 208.4 | met |
+| strip_gain, V/V, extracted strip alone (`signoff run signoff/strip.toml` on commit 5306636) | at least 120 | 267.2 | 375.3 | 208.2 | met |
 | code_step, uV (own row) | at most 130 | 119.9 | 135.7 | 108.4 | open |
 | trim_lsb, uV (own row) | 90 to 110 | 97.9 | 104.7 | 90.1 | met |
 | trip_point_tight, uV (stretch) | 400 to 600 | 520.4 | 453.6 | 474.8 | met |
@@ -79,9 +79,9 @@ row is judged on the extraction alone. Sources drive every control line, the par
 with the edges and order that the drivers deliver at the strip's ports in the column, at each corner.
 The hold and park levels come from kit replicas of the bias generator's diodes behind its output
 impedance, and the inputs come through kit blocking capacitors and hold switches. The bench's gains
-lie within 0.8% of those of the column around the extracted strip, which a copy of the former bench
-that holds the column reads as 267.7, 374.7 and 208.7 V/V on commit 03b7fa0. VBN and VBP at every
-hold opening lie within 2.9 mV of the column's.
+lie within 0.6% of those of the column around the extracted strip, which a copy of the former bench
+that holds the column reads as 267.8, 373.3 and 208.5 V/V on commit f7c34b8. VBN and VBP at every
+hold opening lie within 3.9 mV of the column's.
 
 ## Bench cost
 
@@ -97,7 +97,7 @@ its largest program size.
 | power, tt | 2 | 4,841 | 284 | 1659 |
 | startup, each corner | 0 | about 8,070 | 1.4 to 1.8 | 61 |
 | model, each corner (offset at 3 codes, noise, bypassed column) | 28 | about 35,500 | 309 to 348 | 568 |
-| strip, each corner (`signoff run signoff/strip.toml` on commit 68ea437) | 6 | 12,800 to 12,877 | 25.3 to 28.0 | 206 |
+| strip, each corner (`signoff run signoff/strip.toml` on commit 5306636) | 6 | 12,875 to 13,133 | 23.4 to 24.2 | 206 |
 
 The whole of `.ci/run` took 23.3 minutes of wall time and 127 CPU-minutes, the four planted faults
 included. The power bench is over its 1 GB memory budget, because the synthesized logic adds about
