@@ -5,8 +5,8 @@
 + code2 code1 code0 half dout
 
 * bias generator and the two column sinks
-* The vbp replica is drawn as 1 um units, 4 um in all for the park copy, at L 1.8 so that vbp sits
-* where the single 4 um replica at L 1 put it before the park copy took the gates' charge.
+* The vbp replicas are drawn as units of wbp/4, one for vbp and three for its park copy, at L 1.8 so
+* that vbp sits where the single 4 um replica at L 1 put it before the park copy took the gates' charge.
 xbias vdd vss vsink vcasc vbn vbp vbn_park vbp_park bias wbn=0.42 lbn=10 wbp=4 lbp=1.8
 xsink col vss vsink vcasc column_sink
 xsink_ref colref vss vsink vcasc column_sink
