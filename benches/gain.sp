@@ -9,7 +9,7 @@ Lodix column gain, trim LSB and stage excursions
 .param period = '16*h'
 .param t0 = 1u
 .param warmup = 8
-.param conversions = 'warmup + 11'
+.param conversions = 'warmup + 12'
 .param injection = 0.118
 .param trim_span = 8.0m
 
@@ -40,9 +40,11 @@ rstep_ref fd_ref 0 10k
 * Conversion schedule
 * The gate hold levels settle under their switching load over about eight conversions, so the
 * measured conversions follow that many of warm-up at code 32. They take codes 15, 16, 0, 0, 63,
-* 63, 47, 48, 31, 32 and 32. Each of the pairs 15/16, 47/48 and 31/32 takes a step between its two
-* trip points, so the cascade stays linear there, and codes 0, 63 and 32 take 0 and 1 mV. Code and
-* step change at mid half-tick 15, while the input hold is closed and the trim step is low.
+* 63, 47, 48, 31, 32, 32 and 34. Each of the pairs 15/16, 47/48 and 31/32 takes a step between its
+* two trip points, so the cascade stays linear there, and codes 0, 63 and 32 take 0 and 1 mV. Code
+* 34 takes 0.2 mV, near its own trip point. It is the only code with trim bits 0 and 1 unequal, so
+* it alone sees a slip that exchanges them. Code and step change at mid half-tick 15, while the
+* input hold is closed and the trim step is low.
 vsize size 0 pwl(0 0
 + {t0 + warmup*period - h/2} 0 {t0 + warmup*period - h/2 + 2n} -1.65m
 + {t0 + (warmup + 2)*period - h/2} -1.65m {t0 + (warmup + 2)*period - h/2 + 2n} 0
@@ -51,7 +53,8 @@ vsize size 0 pwl(0 0
 + {t0 + (warmup + 5)*period - h/2} 0 {t0 + (warmup + 5)*period - h/2 + 2n} 1m
 + {t0 + (warmup + 6)*period - h/2} 1m {t0 + (warmup + 6)*period - h/2 + 2n} 1.55m
 + {t0 + (warmup + 8)*period - h/2} 1.55m {t0 + (warmup + 8)*period - h/2 + 2n} 0
-+ {t0 + (warmup + 10)*period - h/2} 0 {t0 + (warmup + 10)*period - h/2 + 2n} 1m)
++ {t0 + (warmup + 10)*period - h/2} 0 {t0 + (warmup + 10)*period - h/2 + 2n} 1m
++ {t0 + (warmup + 11)*period - h/2} 1m {t0 + (warmup + 11)*period - h/2 + 2n} 0.2m)
 vcode5 code5_source 0 pwl(0 {vdd}
 + {t0 + warmup*period - h/2} {vdd} {t0 + warmup*period - h/2 + 2n} 0
 + {t0 + (warmup + 4)*period - h/2} 0 {t0 + (warmup + 4)*period - h/2 + 2n} {vdd}
@@ -71,11 +74,19 @@ vcode_low code_low_source 0 pwl(0 0
 + {t0 + (warmup + 7)*period - h/2} {vdd} {t0 + (warmup + 7)*period - h/2 + 2n} 0
 + {t0 + (warmup + 8)*period - h/2} 0 {t0 + (warmup + 8)*period - h/2 + 2n} {vdd}
 + {t0 + (warmup + 9)*period - h/2} {vdd} {t0 + (warmup + 9)*period - h/2 + 2n} 0)
+vcode1 code1_source 0 pwl(0 0
++ {t0 + warmup*period - h/2} 0 {t0 + warmup*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 1)*period - h/2} {vdd} {t0 + (warmup + 1)*period - h/2 + 2n} 0
++ {t0 + (warmup + 4)*period - h/2} 0 {t0 + (warmup + 4)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 7)*period - h/2} {vdd} {t0 + (warmup + 7)*period - h/2 + 2n} 0
++ {t0 + (warmup + 8)*period - h/2} 0 {t0 + (warmup + 8)*period - h/2 + 2n} {vdd}
++ {t0 + (warmup + 9)*period - h/2} {vdd} {t0 + (warmup + 9)*period - h/2 + 2n} 0
++ {t0 + (warmup + 11)*period - h/2} 0 {t0 + (warmup + 11)*period - h/2 + 2n} {vdd})
 rcode5 code5_source code5 5k
 rcode4 code4_source code4 5k
 rcode3 code_low_source code3 5k
 rcode2 code_low_source code2 5k
-rcode1 code_low_source code1 5k
+rcode1 code1_source code1 5k
 rcode0 code_low_source code0 5k
 vhalf half_source 0 0
 rhalf half_source half 5k
@@ -123,7 +134,7 @@ save v(col) v(colref) v(vpre) v(size) v(xcolumn.inp) v(xcolumn.inn) v(xcolumn.st
 + v(xcolumn.vbn) v(xcolumn.vbp) v(xcolumn.hold1) v(xcolumn.hold2) v(xcolumn.hold3) v(xcolumn.hold4)
 * use KLU, about 30% faster on this deck
 option klu
-echo "gain: running $&warmup warm-up and 11 measured conversions"
+echo "gain: running $&warmup warm-up and 12 measured conversions"
 tran 2n $&t_stop
 rusage space
 
@@ -187,7 +198,7 @@ echo "strobe_delay_ns = $&strobe_delay_ns"
 * sample every conversion
 * Each stage is read just before the next stage's short (or the strobe) for its output, and just
 * before its own freeze for its transfer device.
-let count = warmup + 11
+let count = warmup + 12
 let column_step = vector(count) * 0
 let nominal = vector(count) * 0
 let input_step = vector(count) * 0
@@ -263,7 +274,7 @@ while conversion lt count
   let conversion = conversion + 1
 end
 
-* gain at code 32 from the last two conversions (0 and 1 mV)
+* gain at code 32 from its two conversions (0 and 1 mV)
 let zero = warmup + 9
 let one = warmup + 10
 let step_change = column_step[one] - column_step[zero]
@@ -302,7 +313,7 @@ echo "stage2_excursion_mv = $&stage2_excursion_mv"
 echo "stage3_excursion_mv = $&stage3_excursion_mv"
 echo "stage4_excursion_mv = $&stage4_excursion_mv"
 
-* common-mode drift of each stage's output from release to freeze, in the last conversion
+* common-mode drift of each stage's output from release to freeze, at code 32 and 1 mV
 let start = t_first + one * t_period
 let released1 = floor((start + t_half) / grid + 0.5)
 let released2 = floor((start + 8 * t_half) / grid + 0.5)
@@ -322,7 +333,7 @@ echo "stage3_cm_drift_mv = $&stage3_cm_drift_mv"
 echo "stage4_cm_drift_mv = $&stage4_cm_drift_mv"
 
 * bias levels as each gate hold opens, against their level 2 ns before that hold closed
-* Every hold of the last conversion opens after its start; stage 1's closed in the conversion before.
+* Every hold of that conversion opens after its start; stage 1's closed in the conversion before.
 let half_supply = supply / 2
 meas tran open1 when hold1_wave=$&half_supply fall=1 from=$&start
 meas tran open2 when hold2_wave=$&half_supply fall=1 from=$&start
@@ -414,6 +425,10 @@ echo "code_step_15_16_uv = $&code_step_15_16_uv"
 echo "code_step_31_32_uv = $&code_step_31_32_uv"
 echo "code_step_47_48_uv = $&code_step_47_48_uv"
 echo "code_step_max_uv = $&code_step_max_uv"
+
+* trim LSB of bit 1 alone, from codes 32 and 34
+let bit1_lsb_uv = (trip[warmup + 11] - trip[zero]) / 2 * 1e6
+echo "bit1_lsb_uv = $&bit1_lsb_uv"
 echo "timepoints = $timepoints"
 echo "conversions = $&conversions"
 
