@@ -293,7 +293,12 @@ row says so and the item stands in ``signoff/pending``.
        all hold bits 0 and 1 equal, so trim_lsb and code_step read exactly as without the slip (97.87
        uV and 119.94 uV at tt, in a run on a patched copy).
      - moderate
-     - Not fixed. Only the column bench's calibration passes through codes whose bits 0 and 1 differ,
-       and it costs about 14 CPU-minutes a corner as a fault run. A code pair such as 33/34 in the gain
-       bench would cover it.
-     - none yet; open
+     - The gain bench runs one more conversion, at code 34 with a 0.2 mV step, where bit 1 alone is on
+       above code 32. It prints bit1_lsb_uv, half the trip change from code 32 to code 34, and the
+       project's own row bit1_lsb holds it to 90 to 110 uV. The conversion costs about 1,730 timepoints
+       and 10 s of CPU a corner.
+     - row bit1_lsb on the gain bench: 105.3, 111.9 and 97.4 uV at tt, ss_cold and ff_hot (commit
+       fb0e956), open at ss_cold in ``signoff/pending``. With the slip above on a copy it reads 47.0,
+       29.7 and 85.7 uV, and with codes 0 and 1 exchanged at the driver's NAND inputs 54.5 and 50.4 uV
+       at tt and ff_hot. The slip is not a planted fault, because the row already fails at ss_cold
+       without it and the slip leaves it only 4.3 uV below its floor at ff_hot.
