@@ -221,17 +221,33 @@ while k lt conversions
   let k = k + 1
 end
 
-* Take the last linear pair
+* Take the last linear pair whose slope is plausible, else the last linear pair
+* The last two steps can lie a few tens of uV apart, where the bias lines' settling over the first
+* conversions moves the comparator input as much as the step does, so an earlier, wider pair is
+* taken when the last one's slope is outside 100 to 400 V/V.
 let pair = -1
+let plausible = -1
 let k = conversions - 1
 while k ge 1
-  if pair lt 0
-    let in_range = (abs(inputs[k]) lt linear_input) * (abs(inputs[k - 1]) lt linear_input)
-    if in_range gt 0
+  let in_range = (abs(inputs[k]) lt linear_input) * (abs(inputs[k - 1]) lt linear_input)
+  if in_range gt 0
+    if pair lt 0
       let pair = k
+    end
+    let slope_k = (inputs[k] - inputs[k - 1]) / (steps[k] - steps[k - 1])
+    if plausible lt 0
+      if (slope_k ge 100) * (slope_k le 400) gt 0
+        let plausible = k
+      end
     end
   end
   let k = k - 1
+end
+if plausible gt 0
+  if plausible lt pair
+    echo "offset: the last linear pair's slope is outside 100 to 400 V/V, so conversions $&plausible and the one before it are taken"
+  end
+  let pair = plausible
 end
 
 * Report

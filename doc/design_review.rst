@@ -6,12 +6,11 @@ calculation against the specification and its locked limits. The first plan, a s
 four-stage cascade clocked at 8 MHz, failed on the cases below and was changed. A second reading of
 the revised plan added cases 11 to 13. The first transistor cut was then reviewed with its netlists
 and recorded runs (cases 14 to 21), and the plan revised for it was reviewed again (cases 22 to 26).
-Cases 27 to 29 were read off the first cut's waveforms and runs, and case 30 off the first extracted
-strip. Each row gives the failing case, its
-severity, the fix, and
-the test or run that covers it now. A bench named here runs under ``signoff sim signoff/lodix.toml
-BENCH`` and, at every corner, under ``signoff run``. Where the covering test is not built yet, the
-row says so and the item stands in ``signoff/pending``.
+Cases 27 to 29 were read off the first cut's waveforms and runs, case 30 off the first extracted
+strip, and case 31 off a planted slip that no row caught. Each row gives the failing case, its
+severity, the fix, and the test or run that covers it now. A bench named here runs under
+``signoff sim signoff/lodix.toml BENCH`` and, at every corner, under ``signoff run``. Where the
+covering test is not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
