@@ -306,3 +306,28 @@ covering test is not built yet, the row says so and the item stands in ``signoff
        29.7 and 85.7 uV, and with codes 0 and 1 exchanged at the driver's NAND inputs 54.5 and 50.4 uV
        at tt and ff_hot. The slip is not a planted fault, because the row already fails at ss_cold
        without it and the slip leaves it only 4.3 uV below its floor at ff_hot.
+   * - 32
+     - layout/trim.tcl writes the unit capacitor's derived sizes (1.85, 0.925, 1.655 and 1.99 um) as
+       numbers rather than from its unit size, so a change of the unit leaves the dummy units' top
+       plates unconnected. A planted unit of the wrong size in that script made ngspice stop on a
+       singular matrix instead of failing a row.
+     - minor
+     - None yet. The planted trim fault is a blocking capacitor of the wrong size in the input cell,
+       which moves the trim LSB the same way.
+     - LVS of the strip (a floating plate is an open net); ``signoff sim`` of the gain bench on a patched
+       copy, run once
+   * - 33
+     - The offset bench's last two steps can lie a few tens of uV apart, where the bias lines' settling
+       over its first conversions moves the comparator input as much as the step. With the parked gates
+       14 of 90 samples gave a slope outside 100 to 400 V/V and no offset (CI run of commit 34df754).
+     - moderate
+     - The bench takes the last linear pair whose slope lies within 100 to 400 V/V, and says so when
+       that is not the last pair. The bias lines still settle over the first conversions.
+     - offset bench at every corner; 8 of 8 ss_cold samples gave a value in a run on commit dea98e3
+   * - 34
+     - The gain bench's stage transfer figures (stage1_transfer and the others) are not repeatable:
+       stage1_transfer read 0.428, 0.475 and 0.344 at tt in runs whose circuit is the same up to the
+       conversions it uses.
+     - minor
+     - None yet. No row reads them, and the datasheet does not quote them.
+     - none

@@ -22,7 +22,7 @@ parked before each hold. The logic sequences every phase from a 4 MHz clock, on 
 ## Results
 
 Every figure below is made by `signoff run signoff/lodix.toml` and `signoff run signoff/strip.toml` on
-commit 384ad0b in the CI run of a clean clone, unless its row names another run. The strip (trim array, CTA cascade and
+commit dea98e3 in the CI run of a clean clone, unless its row names another run. The strip (trim array, CTA cascade and
 comparator) is simulated as extracted from its layout, capacitance only. The bias generator, input,
 column sinks, drivers and logic are simulated as schematics, because the specification draws the strip
 alone, so signoff labels every row of signoff/lodix.toml "met on the schematic". The untrimmed offset is taken at code 32
@@ -32,47 +32,47 @@ before trim, and every other column figure after calibration.
 |---|---|---|---|---|---|
 | function_typical, function_corners, correct decisions | 32 of 32 | 32 | 32 | 32 | met |
 | calibration_length, conversions | at most 32 | 28 | 28 | 28 | met |
-| trip_point, uV after calibration | 350 to 650 | 520.4 | 453.6 | 474.8 | met |
-| cascade_gain, V/V | at least 120 | 162.0 | 193.0 | 135.1 | met |
-| untrimmed_offset, uV, least and greatest of 30 samples | within +-1900 | -1090 to +551 | -1622 to +1144, 7 samples without a value | -808 to +1067 | open |
-| offset_spread, uV, one sigma (stretch) | at most 400 | 350 | 579 of 23 samples | 383 | open |
-| noise, uV rms (estimate) | at most 120 | 273.3 | | 324.7 | open |
-| power, uW | at most 12 | 10.65 | | | met |
+| trip_point, uV after calibration | 350 to 650 | 520.6 | 451.8 | 568.2 | met |
+| cascade_gain, V/V | at least 120 | 157.2 | 209.7 | 126.2 | met |
+| untrimmed_offset, uV, least and greatest of 30 samples | within +-1900 | -404 to +475 | -2034 to +1145, 1 sample without a value | -872 to +1149, 6 samples without a value | open |
+| offset_spread, uV, one sigma (stretch) | at most 400 | 227 | 760 of 29 samples | 432 of 24 samples | open |
+| noise, uV rms (estimate) | at most 120 | 290.1 | | 339.9 | open |
+| power, uW | at most 12 | 11.63 | | | met |
 | bias_startup_time, us | at most 20 | 3.87 | 4.52 | 3.24 | met |
 | bias_startup_current, uA | at least 0.5 | 4.19 | 2.96 | 5.54 | met |
 | strip_gain, V/V, extracted strip alone (`signoff run signoff/strip.toml` on commit 5306636) | at least 120 | 267.2 | 375.3 | 208.2 | met |
-| code_step, uV (own row) | at most 130 | 119.9 | 135.7 | 108.4 | open |
+| code_step, uV (own row) | at most 130 | 112.7 | 129.2 | 101.6 | met |
 | trim_lsb, uV (own row) | 90 to 110 | 97.9 | 104.7 | 90.1 | met |
-| bit1_lsb, uV, trim LSB of bit 1 alone (own row), gain bench on commit fb0e956 | 90 to 110 | 105.3 | 111.9 | 97.4 | open |
-| trip_point_tight, uV (stretch) | 400 to 600 | 520.4 | 453.6 | 474.8 | met |
-| model_trip, uV between the model's trip and the transistors' (model and extracted strip, `signoff sim` on commit 2713cf1) | at most 60 | 1.05 | 6.08 | 1.35 | met |
+| bit1_lsb, uV, trim LSB of bit 1 alone (own row) | 90 to 110 | 103.7 | 110.5 | 95.7 | open |
+| trip_point_tight, uV (stretch) | 400 to 600 | 520.6 | 451.8 | 568.2 | met |
+| model_trip, uV between the model's trip and the transistors' (model and extracted strip) | at most 60 | 1.07 | 6.46 | 1.42 | met |
 | logic_bench, failures (model, Icarus) | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | flow_setup, ns of setup slack at ss_n40C_1v60 with 5% derate | at least 0 | 15.75 | | | met |
 | flow_hold, ns of hold slack at ff_n40C_1v95 with 5% derate | at least 0 | 0.104 | | | met |
 | flow_route, routing violations | 0 | 0 | | | met |
 
-The calibrations end at code 37 at tt and ff_hot and 36 at ss_cold. The seven ss_cold samples without
-a value are 1, 10, 17, 23, 26, 28 and 29. Their three conversions do not give a linear pair within 100
-to 400 V/V, because the first conversion leaves the comparator input far from balance.
-The power figure counts the energy that vdd, the logic's supply, vpre and the trim levels deliver:
-8.41 uW for the analog supply (3.22 uW static), 2.20 uW for the logic and 0.20 uW for the clock.
+The calibrations end at code 37 at tt, 36 at ss_cold and 38 at ff_hot. A sample without a value gives
+no pair of conversions with a slope within 100 to 400 V/V (one at ss_cold, six at ff_hot), and the
+ss_cold sample at -2034 uV lies beyond the limit. The power figure counts the energy that vdd, the
+logic's supply, vpre and the trim levels deliver: 9.37 uW for the analog supply (3.35 uW static),
+2.20 uW for the logic and 0.20 uW for the clock.
 
 The gain bench reads bit1_lsb as half the trip change from code 32 to code 34, the only code it runs
 whose trim bits 0 and 1 differ, so the row sees the two bits exchanged (doc/design_review.rst, case 31).
-It lies 7 to 8% above trim_lsb at every corner, which leaves it open at ss_cold.
+It lies 5 to 6% above trim_lsb at every corner, which leaves it open at ss_cold.
 
 Noise terms from the same run, input-referred in uV rms:
 
 | Term | tt | ff_hot |
 |---|---|---|
-| stage 1 transfer (Ct 1.5 pF, x = 0.44) | 247.9 | 296.1 |
-| stage 2 gate holds | 66.6 | 77.9 |
-| stages 2 to 4 transfer | 57.1 | 71.4 |
-| stage 1 output release | 56.7 | 66.4 |
+| stage 1 transfer (Ct 1.5 pF, x = 0.44) | 264.5 | 310.9 |
+| stage 2 gate holds | 71.8 | 81.1 |
+| stages 2 to 4 transfer | 59.0 | 74.8 |
+| stage 1 output release | 57.7 | 66.8 |
 | column sinks | 40.8 | 39.4 |
-| stage 2 output release | 20.5 | 21.4 |
-| stage 1 gate holds, NMOS and PMOS | 7.2 and 9.8 | 4.4 and 7.1 |
+| stage 2 output release | 20.4 | 22.3 |
+| stage 1 gate holds, NMOS and PMOS | 3.5 and 5.1 | 2.8 and 5.2 |
 | all other terms | below 7 | below 8 |
 | total | 273.3 | 324.7 |
 
