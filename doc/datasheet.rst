@@ -104,9 +104,9 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/lodix.toml`` and ``signoff run signoff/strip.toml``
-in the CI run of commit 384ad0b. The strip (trim array, CTA cascade and comparator) is the extracted
-layout, capacitance only. The bias generator, input, column sinks, drivers and logic are schematics,
-because only the strip is drawn. The untrimmed offset and its spread are taken before trim, at code 32
+in the CI run of commit dea98e3, except the strip gain, which names its run. The strip (trim array,
+CTA cascade and comparator) is the extracted layout, capacitance only. The bias generator, input,
+column sinks, drivers and logic are schematics, because only the strip is drawn. The untrimmed offset and its spread are taken before trim, at code 32
 with the half-LSB unit off. Every other column figure is taken after calibration.
 
 .. list-table::
@@ -133,39 +133,39 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - met
    * - trip point after trim, uV
      - 350 to 650
-     - 520.4
-     - 453.6
-     - 474.8
+     - 520.6
+     - 451.8
+     - 568.2
      - met
    * - cascade gain, V/V
      - at least 120
-     - 162.0
-     - 193.0
-     - 135.1
+     - 157.2
+     - 209.7
+     - 126.2
      - met
    * - untrimmed offset before trim, uV, 30 mismatch samples
      - within +-1900
-     - -1090 to +551
-     - -1622 to +1144, 7 without a value
-     - -808 to +1067
+     - -404 to +475
+     - -2034 to +1145, 1 without a value
+     - -872 to +1149, 6 without a value
      - open
    * - offset spread before trim, uV, one sigma
      - at most 400 (stretch)
-     - 350
-     - 579
-     - 383
+     - 227
+     - 760
+     - 432
      - open
    * - input-referred noise, uV rms (estimate)
      - at most 120
-     - 273.3
-     -
-     - 324.7
+     - 290.1
+     - 
+     - 339.9
      - open
    * - power, uW, without the column sink current
      - at most 12
-     - 10.65
-     -
-     -
+     - 11.63
+     - 
+     - 
      - met
    * - bias start-up time, us
      - at most 20
@@ -187,19 +187,26 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - met
    * - largest step between adjacent codes, uV
      - at most 130
-     - 119.9
-     - 135.7
-     - 108.4
-     - open
+     - 112.7
+     - 129.2
+     - 101.6
+     - met
    * - model trip against the transistors' at the model's code, uV (model and extracted strip)
      - at most 60
-     - 2.38
-     - 1.59
-     - 4.05
+     - 1.07
+     - 6.46
+     - 1.42
      - met
+   * - trim LSB of bit 1 alone, uV (half the trip change from code 32 to 34)
+     - 90 to 110
+     - 103.7
+     - 110.5
+     - 95.7
+     - open
 
-Open rows stand in the project's pending list with their reasons. The seven ss_cold samples without a
-value give no linear pair of conversions within 100 to 400 V/V. The strip gain is measured in a bench
+Open rows stand in the project's pending list with their reasons. The seven samples without a value
+give no pair of conversions with a slope within 100 to 400 V/V, and one ss_cold sample lies beyond
+the offset limit. Bit 1 weighs 5 to 6% more than the mean trim unit at every corner. The strip gain is measured in a bench
 that holds the extracted strip alone, driven with the drivers' edges and the bias generator's levels
 and impedance. The noise is an estimate from .noise and sampled kT/C, because ngspice has no periodic
 noise analysis, and it is led by stage 1's transfer noise.
@@ -225,9 +232,9 @@ Column model
 A real-number model of the column (model/column.sv) runs the same logic as the transistors. Its
 parameters come from transistor runs at each corner: the trip at code 32, the mean trim step from code
 24 to 40, the cascade gain and its split over the stages, and the noise. In the same CI run the model's
-trip at its calibrated code lies within 2.38, 1.59 and 4.05 uV of the transistors' at tt, ss_cold and
-ff_hot. With the column's present noise, 1000 seeded calibrations of the model at each corner put the
-trimmed trip at a mean of 541.1, 540.6 and 545.0 uV with a sigma of 133.0, 113.9 and 154.6 uV, and
+trip at its calibrated code lies within 1.07, 6.46 and 1.42 uV of the transistors' at tt, ss_cold and
+ff_hot. With the noise of commit fe77888 (273 to 325 uV rms), 1000 seeded calibrations of the model at
+each corner (``make calibration-spread`` on that commit, not rerun since) put the trimmed trip at a mean of 541.1, 540.6 and 545.0 uV with a sigma of 133.0, 113.9 and 154.6 uV, and
 774, 650 and 724 of them within 350 to 650 uV. A single calibration of the transistors lands within the
 limit at every corner, but a population of columns will not until the noise meets its limit.
 

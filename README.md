@@ -90,31 +90,29 @@ hold opening lie within 3.9 mV of the column's.
 
 ## Bench cost
 
-From the same run, on 8 cores with other simulations beside it, except the power and model rows.
-CPU is ngspice's analysis time, memory its largest program size.
+From the CI run of commit dea98e3, on 8 cores with every core busy. CPU is ngspice's analysis time,
+memory its largest program size.
 
 | Bench | Conversions | Accepted timepoints | CPU, s | Memory, MB |
 |---|---|---|---|---|
-| column, each corner | 63 | 125,709 to 129,265 | 806 to 838 | 909 |
-| offset, each of 90 samples | 3 | about 3,600 | 25.8 on average, at most 35.1 | 407 |
-| gain, each corner | 19 | about 33,300 | 178 to 197 | 415 |
-| gain with code 34, each corner, commit fb0e956 | 20 | 34,899 to 35,280 | 175 to 189 | 415 |
-| noise, tt and ff_hot | 15 | about 15,300 | 120 to 129 | 568 |
-| power, tt | 2 | 4,841 | 353 | 1659 |
-| startup, each corner | 0 | about 8,070 | 1.4 to 1.8 | 61 |
-| model, each corner (trips at 3 codes, noise, bypassed column) | 25 | 27,017 to 28,400 | 198.8 to 235.5 | 887 |
+| column, each corner | 63 | 155,274 to 163,814 | 1515 to 1713 | 979 |
+| offset, each of 90 samples | 3 | 4,363 to 4,741 | 52.4 on average, at most 72.9 | 474 |
+| gain, each corner | 20 | 39,127 to 39,514 | 380 to 400 | 484 |
+| noise, tt and ff_hot | 15 | 18,790 and 18,956 | 239 and 254 | 664 |
+| power, tt | 2 | 5,288 | 377 | 1727 |
+| startup, each corner | 0 | about 8,060 | 1.9 to 2.3 | 71 |
+| model, each corner (trips at 3 codes, noise, bypassed column) | 25 | 32,936 to 35,164 | 393 to 447 | 955 |
 | strip, each corner (`signoff run signoff/strip.toml` on commit 5306636) | 6 | 12,875 to 13,133 | 23.4 to 24.2 | 206 |
 
-The gain row with code 34 comes from `signoff sim signoff/lodix.toml gain` at each corner on commit
-fb0e956, two simulations at a time. Its parent commit 7275a72 took 33,170 timepoints and 164.9 s at tt
-in the same way, so the added conversion costs about 1,730 timepoints and 10 s a corner.
-
-The whole of `.ci/run` took 23.3 minutes of wall time and 127 CPU-minutes, the four planted faults
-included. The power row is `signoff sim signoff/lodix.toml power --corner tt` and the model row
-`signoff sim signoff/lodix.toml model` at each corner, on commit 2713cf1 with other simulations beside
-them. The load moves CPU time a good deal: the same power run took 238 s on commit 7275a72 an hour
-earlier, and the noise bench, which the model bench runs as it is, takes 117.9, 144.2 and 133.4 s of
-the model bench's totals at tt, ss_cold and ff_hot.
+The spec and fault stages of `signoff run signoff/lodix.toml` took 247.5 CPU-minutes of ngspice
+analysis and about 40 minutes of wall time, over the 200 CPU-minute budget. Part of it is the parked
+gates: the park pulse and the hold's own end add events to every stage's precharge, which raised the
+column bench from about 127,000 to 159,000 timepoints and the gain bench from 33,300 to 39,300 (one
+more conversion included). The rest is the time per timepoint, which about doubled against the CI run
+of commit 384ad0b (127 CPU-minutes) for benches whose timepoints barely moved, such as the offset
+bench (25.8 s a sample then, 52.4 now). Run alone on commit 2713cf1, the model bench took 199 to 236 s
+a corner. The column and model benches over their budgets and the CI total stand in
+`signoff/pending`.
 
 The power bench is over its 1 GB memory budget, and the memory is spent as the netlist is read, not in
 the transient. ngspice keeps the expanded netlist, in which every instance of the kit's transistor
