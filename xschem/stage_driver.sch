@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 280 370 0 0 {name=l37 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 240 400 2 0 {name=l38 sig_type=std_logic lab=pre}
 C {devices/lab_pin.sym} 280 430 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {L 1.5 closes the hold after the freeze opens} 300 440 0 0 0.2 0.2 {}
+T {L 1.5 starts the park and hold ramps after the freeze opens} 300 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 400 0 0 {name=MC2p[1:0]
 L=8
 W=0.42
@@ -228,7 +228,7 @@ C {devices/lab_pin.sym} 540 370 0 0 {name=l41 sig_type=std_logic lab=vdd,hold_x2
 C {devices/lab_pin.sym} 500 400 2 0 {name=l42 sig_type=std_logic lab=pre_b}
 C {devices/lab_pin.sym} 540 430 0 0 {name=l43 sig_type=std_logic lab=hold_x2,pre_late}
 C {devices/lab_pin.sym} 540 400 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {Two L 7.5 in series start the park about 20 ns into the precharge half-tick at tt, so the held gates conduct into the reset Ct only for the last 23 ns} 560 440 0 0 0.2 0.2 {}
+T {Two L 8 in series start the park about 21 ns into the precharge half-tick at tt, so the held gates conduct into the reset Ct only for the last 23 ns} 560 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MC2n
 L=0.25
 W=0.42
@@ -413,7 +413,7 @@ C {devices/lab_pin.sym} 540 570 0 0 {name=l65 sig_type=std_logic lab=hold}
 C {devices/lab_pin.sym} 500 600 2 0 {name=l66 sig_type=std_logic lab=pre_e}
 C {devices/lab_pin.sym} 540 630 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 540 600 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {wide, so the slow pre_late ramp still opens the hold sharply} 560 640 0 0 0.2 0.2 {}
+T {wide, so the slow pre_e ramp still opens the hold sharply} 560 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=MHBp
 L=0.25
 W=1
@@ -761,7 +761,7 @@ C {devices/lab_pin.sym} 540 1170 0 0 {name=l348 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 500 1200 2 0 {name=l349 sig_type=std_logic lab=pre_d_b}
 C {devices/lab_pin.sym} 540 1230 0 0 {name=l350 sig_type=std_logic lab=pre_e}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l351 sig_type=std_logic lab=vdd}
-T {L 10 closes the hold for about 7 ns} 560 1240 0 0 0.2 0.2 {}
+T {L 12 keeps the hold closed for about 6 ns at tt} 560 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1200 0 0 {name=MJn
 L=0.25
 W=0.42
