@@ -217,6 +217,26 @@ def read_offset_table(text):
     return table
 
 
+def linear_trip(conversions, prefix=""):
+    """Trip and slope interpolated from (step, comparator input, decision) conversions in the linear range."""
+    points = [(step, value) for step, value, _ in conversions]
+    largest = max(abs(value) for _, value in points)
+    if largest > LINEAR_INPUT:
+        raise BenchError(f"{prefix}a comparator input of {largest * 1e3:.0f} mV is beyond the linear range")
+    try:
+        return interpolate_trip(points)
+    except TableError as error:
+        raise BenchError(f"{prefix}{error}") from None
+
+
+def check_decisions(conversions, threshold, trip, prefix=""):
+    """Fail when a conversion's decision contradicts the trip."""
+    disagreeing = contradictions([(step, decision > threshold) for step, _, decision in conversions], trip)
+    if disagreeing:
+        steps = ", ".join(f"{step * 1e6:.1f}" for step in disagreeing)
+        raise BenchError(f"{prefix}the decisions at {steps} uV contradict the trip of {trip * 1e6:.1f} uV")
+
+
 def offset_trips(table):
     """Trip at each code from its last two conversions, and code 32's slope as the frozen gain."""
     threshold = table["supply"] / 2
@@ -232,21 +252,12 @@ def offset_trips(table):
     for code in OFFSET_CODES:
         if len(runs[code]) < 2:
             raise BenchError(f"code {code} has {len(runs[code])} conversion, and its trip needs two")
-        pair = [(step, value) for step, value, _ in runs[code][-2:]]
-        largest = max(abs(value) for _, value in pair)
-        if largest > LINEAR_INPUT:
-            raise BenchError(f"code {code}: a comparator input of {largest * 1e3:.0f} mV is beyond the linear range")
-        try:
-            trip, slope = interpolate_trip(pair)
-        except TableError as error:
-            raise BenchError(f"code {code}: {error}") from None
+        prefix = f"code {code}: "
+        trip, slope = linear_trip(runs[code][-2:], prefix)
         if not FROZEN_GAIN[0] <= slope <= FROZEN_GAIN[1]:
-            raise BenchError(f"code {code}: the trip pair gives {slope:.1f} V/V, outside {FROZEN_GAIN[0]:.0f} "
+            raise BenchError(f"{prefix}the trip pair gives {slope:.1f} V/V, outside {FROZEN_GAIN[0]:.0f} "
                              f"to {FROZEN_GAIN[1]:.0f}")
-        disagreeing = contradictions([(step, decision > threshold) for step, _, decision in runs[code]], trip)
-        if disagreeing:
-            steps = ", ".join(f"{step * 1e6:.1f}" for step in disagreeing)
-            raise BenchError(f"code {code}: the decisions at {steps} uV contradict the trip of {trip * 1e6:.1f} uV")
+        check_decisions(runs[code], threshold, trip, prefix)
         trips[code] = trip
         slopes[code] = slope
     return trips, slopes[32]
@@ -328,21 +339,10 @@ def transistor_trip(table, code):
         raise BenchError(f"the column runs code {loaded}, not the model's {code}")
 
     measured = [table["conversions"][index] for index in sorted(table["conversions"]) if index >= WARMUP]
-    points = [(step, value) for step, value, _ in measured]
-    largest = max(abs(value) for _, value in points)
-    if largest > LINEAR_INPUT:
-        raise BenchError(f"a comparator input of {largest * 1e3:.0f} mV is beyond the linear range")
-    try:
-        trip, slope = interpolate_trip(points)
-    except TableError as error:
-        raise BenchError(str(error)) from None
+    trip, slope = linear_trip(measured)
     if slope <= 0:
         raise BenchError(f"the comparator input falls with the step ({slope:.1f} V/V)")
-
-    disagreeing = contradictions([(step, decision > threshold) for step, _, decision in measured], trip)
-    if disagreeing:
-        steps = ", ".join(f"{step * 1e6:.1f}" for step in disagreeing)
-        raise BenchError(f"the decisions at {steps} uV contradict the interpolated trip of {trip * 1e6:.1f} uV")
+    check_decisions(measured, threshold, trip)
     return trip, slope, measured
 
 

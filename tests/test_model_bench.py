@@ -62,15 +62,20 @@ def test_offset_trips_known_answer():
     assert gain == pytest.approx(200.0, rel=1e-6)
 
 
-def test_offset_swapped_sign_fails():
+def negate_column(text, column):
+    """The table with one column of its conversion lines negated."""
     lines = []
-    for line in offset_table_text().splitlines():
+    for line in text.splitlines():
         words = line.split()
         if words[0] == "conversion":
-            words[4] = str(-float(words[4]))
+            words[column] = str(-float(words[column]))
         lines.append(" ".join(words))
+    return "\n".join(lines)
+
+
+def test_offset_swapped_sign_fails():
     with pytest.raises(model_bench.BenchError, match="V/V"):
-        model_bench.offset_trips(model_bench.read_offset_table("\n".join(lines)))
+        model_bench.offset_trips(model_bench.read_offset_table(negate_column(offset_table_text(), 4)))
 
 
 def test_offset_contradicting_decision_fails():
@@ -155,14 +160,8 @@ def test_trip_known_answer():
 
 
 def test_trip_swapped_sign_fails():
-    lines = []
-    for line in trip_table_text().splitlines():
-        words = line.split()
-        if words[0] == "conversion":
-            words[3] = str(-float(words[3]))
-        lines.append(" ".join(words))
     with pytest.raises(model_bench.BenchError):
-        model_bench.transistor_trip(model_bench.read_trip_table("\n".join(lines)), 37)
+        model_bench.transistor_trip(model_bench.read_trip_table(negate_column(trip_table_text(), 3)), 37)
 
 
 def test_trip_at_another_code_fails():
