@@ -2,8 +2,9 @@ Lodix column readout
 ====================
 
 Lodix turns a step on a pixel column line into one bit, at 500 kS/s, for a photon-counting image
-sensor in SKY130. A fall of 1 mV on the column reads 1 and no fall reads 0. A start-up calibration
-places the trip point at 500 uV, half-way between the two, so the column needs no trimming at test.
+sensor in SKY130. A start-up calibration places the trip point at 500 uV, so a fall of 1 mV on the
+column reads 1 and no fall reads 0 once the noise row under Results is met, and the column needs no
+trimming at test.
 
 The column blocks the pixel's DC level with a pair of 1.5 pF input capacitors, amplifies the step in
 four fully differential charge-transfer amplifiers (CTAs) that run one after another, and decides it
@@ -119,7 +120,8 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - ss_cold
      - ff_hot
      - Status
-   * - correct decisions of 32 (0 mV and 1 mV), after trim
+   * - correct decisions of 32 (0 mV and 1 mV), after trim, in noiseless transients (with the noise
+       row open, a single decision at 0 or 1 mV can still err)
      - 32
      - 32
      - 32
@@ -203,6 +205,10 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - 110.5
      - 95.7
      - open
+
+With Gaussian noise of the estimated rms about the measured trip, 3.6% of decisions at 0 mV and 4.9%
+at 1 mV would err at tt, and 4.7% and 10.2% at ff_hot. These rates are computed from the trip and noise
+figures of this table, not simulated.
 
 Open rows stand in the project's pending list with their reasons. The seven samples without a value
 give no pair of conversions with a slope within 100 to 400 V/V, and one ss_cold sample lies beyond

@@ -1,8 +1,8 @@
 # Lodix
 
 Lodix is a column-parallel single-bit readout for a photon-counting image sensor in SKY130. Each column
-turns a step on its pixel column line into one bit at 500 kS/s. A fall of 1 mV reads 1 and no fall reads
-0, because a start-up calibration places the trip point at 500 uV.
+turns a step on its pixel column line into one bit at 500 kS/s. A start-up calibration places the trip
+point at 500 uV, so a fall of 1 mV reads 1 and no fall reads 0 once the noise row below is met.
 
 The signal path is a DC-blocking input, four fully differential charge-transfer amplifiers (CTAs) that
 amplify one after another, and a clocked latch comparator. A 6-bit twin MIM trim array injects a purely
@@ -30,7 +30,7 @@ before trim, and every other column figure after calibration.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, function_corners, correct decisions | 32 of 32 | 32 | 32 | 32 | met |
+| function_typical, function_corners, correct decisions in noiseless transients (with the noise row open, a single decision at 0 or 1 mV can still err) | 32 of 32 | 32 | 32 | 32 | met |
 | calibration_length, conversions | at most 32 | 28 | 28 | 28 | met |
 | trip_point, uV after calibration | 350 to 650 | 520.6 | 451.8 | 568.2 | met |
 | cascade_gain, V/V | at least 120 | 157.2 | 209.7 | 126.2 | met |
@@ -51,6 +51,10 @@ before trim, and every other column figure after calibration.
 | flow_setup, ns of setup slack at ss_n40C_1v60 with 5% derate | at least 0 | 15.75 | | | met |
 | flow_hold, ns of hold slack at ff_n40C_1v95 with 5% derate | at least 0 | 0.104 | | | met |
 | flow_route, routing violations | 0 | 0 | | | met |
+
+With Gaussian noise of the estimated rms about the measured trip, 3.6% of decisions at 0 mV and 4.9%
+at 1 mV would err at tt, and 4.7% and 10.2% at ff_hot. These rates are computed from the trip and noise
+figures of this table, not simulated.
 
 The calibrations end at code 37 at tt, 36 at ss_cold and 38 at ff_hot. A sample without a value gives
 no pair of conversions with a slope within 100 to 400 V/V (one at ss_cold, six at ff_hot), and the
