@@ -9,9 +9,9 @@ RTL := rtl/column_logic.sv
 
 .DELETE_ON_ERROR:
 
-.PHONY: all netlists layout layout-plot datasheet-plots calibration-spread cosim synth column test reltol crossings startup-calibration clean
+.PHONY: all netlists layout logic-layout layout-plot datasheet-plots calibration-spread cosim synth column test reltol crossings startup-calibration clean
 
-all: netlists layout cosim synth
+all: netlists layout cosim synth logic-layout
 
 # Leaf netlists from xschem
 netlists: $(NETLISTS) build/netlist/strip.spice
@@ -58,10 +58,10 @@ build/cosim/column_logic.so: $(RTL) rtl/column_logic_cosim.sv
 	test -s build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-# Synthesized logic as sky130_fd_sc_hd cells, in Verilog and in SPICE
-synth: build/synth/column_logic.spice
+# Synthesized logic as sky130_fd_sc_hd cells
+synth: build/synth/column_logic.v
 
-build/synth/column_logic.json: $(RTL)
+build/synth/column_logic.v: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
 	  read_slang -D SYNTHESIS --top column_logic $(RTL); \
@@ -69,12 +69,28 @@ build/synth/column_logic.json: $(RTL)
 	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
 	  abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
-	  splitnets -ports; opt_clean -purge; insbuf -buf sky130_fd_sc_hd__buf_1 A X; opt_clean; \
+	  insbuf -buf sky130_fd_sc_hd__buf_1 A X; opt_clean -purge; \
 	  tee -q -o build/synth/stat.txt stat -liberty $(LIBERTY); \
-	  write_verilog -noattr -noexpr build/synth/column_logic.v; write_json $@"
+	  write_json build/synth/column_logic.json; write_verilog -noattr -noexpr $@"
 
-build/synth/column_logic.spice: build/synth/column_logic.json scripts/logic_to_spice.py
-	python3 scripts/logic_to_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice $@
+# Routed logic from the stock flow, and its extraction for the power bench
+FLOW_RESULTS := build/flow/results/sky130hd/column_logic/base
+
+logic-layout: build/logic/column_logic.spice
+
+$(FLOW_RESULTS)/6_final.gds: $(RTL) flow/config.mk flow/column_logic.sdc flow/post_cts.tcl flow/timing.tcl \
+  scripts/flow.sh
+	scripts/flow.sh build/flow
+
+build/logic/layout.spice: $(FLOW_RESULTS)/6_final.gds scripts/extract_logic.tcl
+	@mkdir -p $(@D)
+	LOGIC_GDS=$(FLOW_RESULTS)/6_final.gds LOGIC_OUT=build/logic \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) scripts/extract_logic.tcl < /dev/null \
+	  > build/logic/magic.log 2>&1 || { tail -40 build/logic/magic.log; exit 1; }
+	test -s $@ || { tail -40 build/logic/magic.log; exit 1; }
+
+build/logic/column_logic.spice: build/logic/layout.spice build/synth/column_logic.v scripts/logic_to_spice.py
+	python3 scripts/logic_to_spice.py build/synth/column_logic.json build/logic/layout.spice $@
 
 # Whole column at the typical corner
 column: all

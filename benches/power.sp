@@ -3,7 +3,7 @@ Lodix column power with the synthesized logic
 .include $ROOT/benches/pixel.spice
 .include $ROOT/spice/drivers.spice
 .include $ROOT/spice/column.spice
-.include $ROOT/build/synth/column_logic.spice
+.include $ROOT/build/logic/column_logic.spice
 
 .param period = 2u
 .param half_tick = 125n
@@ -63,7 +63,7 @@ rcode2 code_in2 0 10k
 rcode1 code_in1 0 10k
 rcode0 code_in0 0 10k
 
-* Column logic as standard cells on its own supply
+* Column logic as extracted from its routed layout, on its own supply
 xlogic clock reset_n dout bypass code_in0 code_in1 code_in2 code_in3 code_in4 code_in5
 + rst1 rst2 rst3 rst4 pre1 pre2 pre3 pre4 rel1 rel2 rel3 rel4 frz1 frz2 frz3 frz4 sh1 sh2 sh3
 + strobe_in inhold_in step_in trim0 trim1 trim2 trim3 trim4 trim5 half cal_busy cal_done
@@ -166,6 +166,7 @@ let vpre_energy_pj = -1e12 * level_pre * charge_pre
 let vpre_charge_pc = -1e12 * charge_pre
 let trim_energy_pj = -1e12 * (level_lo * charge_lo + level_hi * charge_hi)
 let clock_power_uw = supply * sum_clock * scale
+let logic_and_clock_uw = logic_power_uw + clock_power_uw
 
 * Read the warm-up conversion's decision and step
 * Its column falls by about 1 mV, and the decision shows on dout from half-tick 2 of the next
@@ -190,6 +191,7 @@ echo "vpre_energy_pj = $&vpre_energy_pj"
 echo "vpre_charge_pc = $&vpre_charge_pc"
 echo "trim_energy_pj = $&trim_energy_pj"
 echo "clock_power_uw = $&clock_power_uw"
+echo "logic_and_clock_uw = $&logic_and_clock_uw"
 echo "decision = $&decision"
 echo "column_step_uv = $&column_step_uv"
 echo "timepoints = $&timepoints"

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Gate-level logic to SPICE
+"""Routed logic to SPICE
 
-Writes the synthesized column logic, read from Yosys's JSON netlist, as one SPICE subcircuit of
-sky130_fd_sc_hd cells. Each cell's pins follow the order of its .subckt line in the kit's SPICE
-library, and its supply pins land on vdd and vss.
+Wraps Magic's extraction of the routed column logic in a subcircuit whose ports follow the
+synthesized netlist read from Yosys's JSON: every bit of every port in port order, bit 0 first,
+then vdd and vss. Each subcircuit of the extraction is renamed with the prefix extracted_, so that
+no cell of the kit's SPICE library can stand in for its extracted view.
 """
 
 import argparse
@@ -11,104 +12,90 @@ import json
 import re
 import sys
 
-SUPPLY_PINS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
+PREFIX = "extracted_"
 
 
 class NetlistError(Exception):
     pass
 
 
-def read_cell_pins(library_text):
-    pins = {}
-    for line in library_text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            pins[words[1]] = words[2:]
-    if not pins:
-        raise NetlistError("the cell library has no .subckt line")
-    return pins
-
-
-def spice_name(name):
-    # Flatten bus bits and escaped names into plain SPICE node names
-    name = name.lstrip("\\")
-    name = re.sub(r"\[(\d+)\]", r"_\1", name)
-    return re.sub(r"[^A-Za-z0-9_]", "_", name)
-
-
-def pin_direction(modules, cell, pin):
-    known = cell.get("port_directions", {})
-    if pin in known:
-        return known[pin]
-    return modules.get(cell["type"], {}).get("ports", {}).get(pin, {}).get("direction")
-
-
-def convert(netlist, cell_pins, top):
+def port_bits(netlist, top):
     modules = netlist.get("modules")
     if not isinstance(modules, dict) or top not in modules:
         raise NetlistError(f"no module {top} in the netlist")
-    module = modules[top]
+    bits = []
+    for port, info in modules[top].get("ports", {}).items():
+        width = len(info["bits"])
+        if width == 1:
+            bits.append((port, port))
+        else:
+            bits.extend((f"{port}_{index}", f"{port}[{index}]") for index in range(width))
+    if not bits:
+        raise NetlistError(f"module {top} has no ports")
+    return bits
 
-    # Name every bit after its port, or else after a named net
-    bit_names = {}
-    ports = []
-    for port, info in module.get("ports", {}).items():
-        bits = info["bits"]
-        for index, bit in enumerate(bits):
-            name = spice_name(f"{port}_{index}" if len(bits) > 1 else port)
-            ports.append(name)
-            if isinstance(bit, int):
-                bit_names.setdefault(bit, name)
-    for net, info in sorted(module.get("netnames", {}).items()):
-        bits = info["bits"]
-        for index, bit in enumerate(bits):
-            if isinstance(bit, int) and bit not in bit_names:
-                bit_names[bit] = spice_name(f"{net}_{index}" if len(bits) > 1 else net)
 
-    def node(bit):
-        if bit == "0":
-            return "vss"
-        if bit == "1":
-            return "vdd"
-        if isinstance(bit, int):
-            return bit_names.get(bit, f"n{bit}")
-        raise NetlistError(f"undriven or unknown bit {bit!r}")
+def read_subcircuits(text):
+    # Join continuation lines before reading each .subckt line
+    subcircuits = {}
+    lines = text.splitlines()
+    for number, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            ports = words[2:]
+            for follow in lines[number + 1:]:
+                if not follow.startswith("+"):
+                    break
+                ports += follow[1:].split()
+            subcircuits[words[1]] = ports
+    return subcircuits
 
-    lines = [folded(f".subckt {top} " + " ".join(ports) + " vdd vss")]
 
-    # Tie ports that are driven by a constant or by another port
-    for port, info in module.get("ports", {}).items():
-        if info.get("direction") != "output":
-            continue
-        bits = info["bits"]
-        for index, bit in enumerate(bits):
-            name = spice_name(f"{port}_{index}" if len(bits) > 1 else port)
-            driver = node(bit)
-            if driver != name:
-                raise NetlistError(f"output {name} is driven by {driver} directly; add a buffer")
+def rename(text, names):
+    # Rename subcircuit definitions and the instances that use them, word by word
+    def renamed(line):
+        return re.sub(r"\S+", lambda word: PREFIX + word.group(0) if word.group(0) in names
+                      else word.group(0), line)
 
-    for instance, cell in sorted(module.get("cells", {}).items()):
-        kind = cell["type"]
-        if kind not in cell_pins:
-            raise NetlistError(f"cell {kind} is not in the kit's SPICE library")
-        connections = cell["connections"]
-        nodes = []
-        for pin in cell_pins[kind]:
-            if pin in SUPPLY_PINS:
-                nodes.append(SUPPLY_PINS[pin])
-            elif pin in connections:
-                bits = connections[pin]
-                if len(bits) != 1:
-                    raise NetlistError(f"{instance}.{pin} is {len(bits)} bits wide")
-                nodes.append(node(bits[0]))
-            elif pin_direction(modules, cell, pin) == "output":
-                nodes.append(spice_name(f"unused_{instance}_{pin}"))
-            else:
-                raise NetlistError(f"{instance} ({kind}) leaves input pin {pin} unconnected")
-        lines.append(folded(f"x{spice_name(instance)} " + " ".join(nodes) + f" {kind}"))
-
-    lines.append(f".ends {top}")
+    lines = []
+    inside_instance = False
+    for line in text.splitlines():
+        first = line.split()[0].lower() if line.split() else ""
+        if first in (".subckt", ".ends") or first.startswith("x"):
+            inside_instance = first.startswith("x")
+            line = renamed(line)
+        elif first == "+" or line.startswith("+"):
+            if inside_instance:
+                line = renamed(line)
+        else:
+            inside_instance = False
+        lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def wrap(text, bits, top):
+    subcircuits = read_subcircuits(text)
+    if top not in subcircuits:
+        raise NetlistError(f"the extraction has no subcircuit {top}")
+    layout_ports = subcircuits[top]
+
+    # Map every layout pin onto a logic port or a supply
+    nodes = {layout: spice for spice, layout in bits}
+    nodes.update(SUPPLY_PINS)
+    unknown = [pin for pin in layout_ports if pin not in nodes]
+    if unknown:
+        raise NetlistError(f"layout pins {', '.join(unknown)} are not ports of the logic")
+    missing = [name for name in nodes if name not in layout_ports]
+    if missing:
+        raise NetlistError(f"ports {', '.join(missing)} have no pin in the layout")
+
+    wrapper = [
+        folded(f".subckt {top} " + " ".join(spice for spice, _ in bits) + " vdd vss"),
+        folded("xlayout " + " ".join(nodes[pin] for pin in layout_ports) + f" {PREFIX}{top}"),
+        f".ends {top}",
+    ]
+    return rename(text, set(subcircuits)) + "\n".join(wrapper) + "\n"
 
 
 def folded(line, width=100):
@@ -123,27 +110,26 @@ def folded(line, width=100):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("netlist", help="Yosys JSON netlist")
-    parser.add_argument("library", help="the kit's SPICE library of the cells")
+    parser.add_argument("netlist", help="Yosys JSON netlist of the synthesized logic")
+    parser.add_argument("layout", help="Magic's SPICE extraction of the routed logic")
     parser.add_argument("output")
     parser.add_argument("--top", default="column_logic")
     args = parser.parse_args(argv)
 
     try:
         with open(args.netlist) as handle:
-            netlist = json.load(handle)
-        with open(args.library) as handle:
-            cell_pins = read_cell_pins(handle.read())
-        text = convert(netlist, cell_pins, args.top)
+            bits = port_bits(json.load(handle), args.top)
+        with open(args.layout) as handle:
+            text = wrap(handle.read(), bits, args.top)
     except (OSError, ValueError, KeyError, NetlistError) as error:
         print(f"logic_to_spice: {error}", file=sys.stderr)
         return 1
 
     with open(args.output, "w") as handle:
-        handle.write(f"* {args.top}, written by scripts/logic_to_spice.py from {args.netlist}\n")
+        handle.write(f"* {args.top}, written by scripts/logic_to_spice.py from {args.layout}\n")
         handle.write(text)
-    cells = sum(1 for line in text.splitlines() if line.startswith("x"))
-    print(f"logic_to_spice: {cells} cells written to {args.output}")
+    cells = len(read_subcircuits(text)) - 2
+    print(f"logic_to_spice: {cells} extracted cells and {len(bits)} port bits written to {args.output}")
     return 0
 
 

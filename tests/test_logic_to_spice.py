@@ -1,91 +1,99 @@
-# Gate-level logic to SPICE
+# Routed logic to SPICE
 
 import json
 
 import logic_to_spice
 import pytest
 
-LIBRARY = """
-.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+NETLIST = {"modules": {"top": {"ports": {
+    "a": {"direction": "input", "bits": [2]},
+    "b": {"direction": "input", "bits": [3, 4]},
+    "y": {"direction": "output", "bits": [5]},
+}}}}
+
+LAYOUT = """* NGSPICE file created from top.ext - technology: sky130A
+
+.subckt sky130_fd_sc_hd__nand2_1 VNB VPB VGND VPWR A B Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.1 pd=1 as=0.1 ps=1 w=1 l=0.15
 .ends
-.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
-.ends
-.subckt sky130_fd_sc_hd__conb_1 HI LO VGND VNB VPB VPWR
+
+.subckt top VDD y b[1] a
++ b[0] VSS
+xsky130_fd_sc_hd__nand2_1_0 VSS VDD VSS VDD a b[0]
++ mid sky130_fd_sc_hd__nand2_1
+xsky130_fd_sc_hd__nand2_1_1 VSS VDD VSS VDD mid b[1] y sky130_fd_sc_hd__nand2_1
+C0 mid VSS 1.5f
 .ends
 """
 
 
-def netlist(cells, ports=None):
-    ports = ports or {
-        "a": {"direction": "input", "bits": [2]},
-        "b": {"direction": "input", "bits": [3]},
-        "y": {"direction": "output", "bits": [5]},
-    }
-    return {"modules": {"top": {"ports": ports, "cells": cells, "netnames": {"mid": {"bits": [4]}}},
-                        "sky130_fd_sc_hd__conb_1": {"ports": {"HI": {"direction": "output"},
-                                                               "LO": {"direction": "output"}}}}}
+def bits():
+    return logic_to_spice.port_bits(NETLIST, "top")
 
 
-NAND_INV = {
-    "g1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": [2], "B": [3], "Y": [4]}},
-    "g2": {"type": "sky130_fd_sc_hd__inv_1", "connections": {"A": [4], "Y": [5]}},
-}
-
-
-def test_known_netlist():
-    text = logic_to_spice.convert(netlist(NAND_INV), logic_to_spice.read_cell_pins(LIBRARY), "top")
-    lines = text.splitlines()
-    assert lines[0] == ".subckt top a b y vdd vss"
-    assert "xg1 a b vss vss vdd vdd mid sky130_fd_sc_hd__nand2_1" in lines
-    assert "xg2 mid vss vss vdd vdd y sky130_fd_sc_hd__inv_1" in lines
+def test_ports_follow_the_netlist():
+    assert bits() == [("a", "a"), ("b_0", "b[0]"), ("b_1", "b[1]"), ("y", "y")]
+    lines = logic_to_spice.wrap(LAYOUT, bits(), "top").splitlines()
+    assert lines[-3] == ".subckt top a b_0 b_1 y vdd vss"
+    assert lines[-2] == "xlayout vdd y b_1 a b_0 vss extracted_top"
     assert lines[-1] == ".ends top"
 
 
-def test_pins_follow_the_library_not_the_netlist():
-    library = LIBRARY.replace("nand2_1 A B VGND", "nand2_1 B A VGND")
-    text = logic_to_spice.convert(netlist(NAND_INV), logic_to_spice.read_cell_pins(library), "top")
-    assert "xg1 b a vss vss vdd vdd mid sky130_fd_sc_hd__nand2_1" in text.splitlines()
+def test_cells_are_renamed_where_defined_and_used():
+    text = logic_to_spice.wrap(LAYOUT, bits(), "top")
+    assert ".subckt extracted_sky130_fd_sc_hd__nand2_1 VNB VPB VGND VPWR A B Y" in text
+    assert ".subckt extracted_top VDD y b[1] a" in text
+    assert "+ mid extracted_sky130_fd_sc_hd__nand2_1" in text
+    assert "mid b[1] y extracted_sky130_fd_sc_hd__nand2_1" in text
+    assert "sky130_fd_pr__pfet_01v8_hvt ad=0.1" in text
+    assert "C0 mid VSS 1.5f" in text
 
 
-def test_constants_and_unused_outputs():
-    cells = {"tie": {"type": "sky130_fd_sc_hd__conb_1", "connections": {"HI": [6]}},
-             "g1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": [6], "B": ["0"], "Y": [5]}}}
-    text = logic_to_spice.convert(netlist(cells), logic_to_spice.read_cell_pins(LIBRARY), "top")
-    assert "xg1 n6 vss vss vss vdd vdd y sky130_fd_sc_hd__nand2_1" in text.splitlines()
-    assert "xtie n6 unused_tie_LO vss vss vdd vdd sky130_fd_sc_hd__conb_1" in text.splitlines()
+def test_missing_pin_fails():
+    layout = LAYOUT.replace("+ b[0] VSS", "+ VSS")
+    with pytest.raises(logic_to_spice.NetlistError, match=r"b\[0\]"):
+        logic_to_spice.wrap(layout, bits(), "top")
 
 
-def test_unknown_cell_fails():
-    cells = {"g1": {"type": "sky130_fd_sc_hd__nor2_1", "connections": {"A": [2], "B": [3], "Y": [5]}}}
+def test_unknown_pin_fails():
+    layout = LAYOUT.replace("+ b[0] VSS", "+ b[0] VSS stray")
+    with pytest.raises(logic_to_spice.NetlistError, match="stray"):
+        logic_to_spice.wrap(layout, bits(), "top")
+
+
+def test_missing_supply_fails():
+    layout = LAYOUT.replace(".subckt top VDD y", ".subckt top y")
+    with pytest.raises(logic_to_spice.NetlistError, match="VDD"):
+        logic_to_spice.wrap(layout, bits(), "top")
+
+
+def test_missing_top_fails():
     with pytest.raises(logic_to_spice.NetlistError):
-        logic_to_spice.convert(netlist(cells), logic_to_spice.read_cell_pins(LIBRARY), "top")
-
-
-def test_open_input_fails():
-    cells = {"g1": {"type": "sky130_fd_sc_hd__nand2_1", "connections": {"A": [2], "Y": [5]}}}
+        logic_to_spice.wrap(LAYOUT.replace(".subckt top ", ".subckt other "), bits(), "top")
     with pytest.raises(logic_to_spice.NetlistError):
-        logic_to_spice.convert(netlist(cells), logic_to_spice.read_cell_pins(LIBRARY), "top")
-
-
-def test_output_tied_to_an_input_fails():
-    ports = {"a": {"direction": "input", "bits": [2]}, "y": {"direction": "output", "bits": [2]}}
-    with pytest.raises(logic_to_spice.NetlistError):
-        logic_to_spice.convert(netlist({}, ports), logic_to_spice.read_cell_pins(LIBRARY), "top")
+        logic_to_spice.port_bits(NETLIST, "other")
 
 
 def test_garbled_json_fails(tmp_path):
     source = tmp_path / "bad.json"
     source.write_text('{"modules": {"top": ')
-    library = tmp_path / "cells.spice"
-    library.write_text(LIBRARY)
-    assert logic_to_spice.main([str(source), str(library), str(tmp_path / "out.spice"), "--top", "top"]) == 1
+    layout = tmp_path / "layout.spice"
+    layout.write_text(LAYOUT)
+    assert logic_to_spice.main([str(source), str(layout), str(tmp_path / "out.spice"), "--top", "top"]) == 1
+
+
+def test_missing_layout_fails(tmp_path):
+    source = tmp_path / "top.json"
+    source.write_text(json.dumps(NETLIST))
+    assert logic_to_spice.main([str(source), str(tmp_path / "none.spice"), str(tmp_path / "out.spice"),
+                                "--top", "top"]) == 1
 
 
 def test_whole_file(tmp_path):
     source = tmp_path / "top.json"
-    source.write_text(json.dumps(netlist(NAND_INV)))
-    library = tmp_path / "cells.spice"
-    library.write_text(LIBRARY)
+    source.write_text(json.dumps(NETLIST))
+    layout = tmp_path / "layout.spice"
+    layout.write_text(LAYOUT)
     output = tmp_path / "out.spice"
-    assert logic_to_spice.main([str(source), str(library), str(output), "--top", "top"]) == 0
+    assert logic_to_spice.main([str(source), str(layout), str(output), "--top", "top"]) == 0
     assert output.read_text().startswith("* top, written by scripts/logic_to_spice.py")
