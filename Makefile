@@ -59,28 +59,39 @@ build/cosim/column_logic.so: $(RTL) rtl/column_logic_cosim.sv
 	mv build/cosim/.so $@
 
 # Synthesized logic as sky130_fd_sc_hd cells
+# Yosys's own ABC pass is skipped and ABC only maps the structure that it is given, so every phase
+# keeps the form in which it reads each count register once.
 synth: build/synth/column_logic.v
 
 build/synth/column_logic.v: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l build/synth/yosys.log -p "read_liberty -lib $(LIBERTY); \
 	  read_slang -D SYNTHESIS --top column_logic $(RTL); \
-	  synth -top column_logic -flatten; \
+	  synth -top column_logic -flatten -noabc; \
 	  dfflibmap -liberty $(LIBERTY) -dont_use *lpflow*; \
-	  abc -liberty $(LIBERTY) -dont_use *lpflow*; opt_clean; \
+	  abc -liberty $(LIBERTY) -dont_use *lpflow* -script +strash;dch;map; opt_clean; \
 	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 	  insbuf -buf sky130_fd_sc_hd__buf_1 A X; opt_clean -purge; \
 	  tee -q -o build/synth/stat.txt stat -liberty $(LIBERTY); \
 	  write_json build/synth/column_logic.json; write_verilog -noattr -noexpr $@"
 
 # Routed logic from the stock flow, and its extraction for the power bench
+# The phases of the routed netlist are checked to read each count register along one path through
+# cells that read each input once, so that none can glitch.
 FLOW_RESULTS := build/flow/results/sky130hd/column_logic/base
+PHASES := stage_reset stage_precharge stage_release stage_freeze stage_short strobe input_hold trim_step
 
 logic-layout: build/logic/column_logic.spice
 
-$(FLOW_RESULTS)/6_final.gds: $(RTL) flow/config.mk flow/column_logic.sdc flow/post_cts.tcl flow/timing.tcl \
-  scripts/flow.sh
+$(FLOW_RESULTS)/6_final.gds: build/synth/column_logic.v flow/config.mk flow/column_logic.sdc \
+  flow/post_cts.tcl flow/timing.tcl scripts/flow.sh
 	scripts/flow.sh build/flow
+
+build/logic/routed.json: $(FLOW_RESULTS)/6_final.gds
+	@mkdir -p $(@D)
+	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; \
+	  hierarchy -top column_logic; write_json $@"
+	python3 scripts/glitch_check.py $@ --clock clk --outputs $(PHASES)
 
 build/logic/layout.spice: $(FLOW_RESULTS)/6_final.gds scripts/extract_logic.tcl
 	@mkdir -p $(@D)
@@ -89,7 +100,7 @@ build/logic/layout.spice: $(FLOW_RESULTS)/6_final.gds scripts/extract_logic.tcl
 	  > build/logic/magic.log 2>&1 || { tail -40 build/logic/magic.log; exit 1; }
 	test -s $@ || { tail -40 build/logic/magic.log; exit 1; }
 
-build/logic/column_logic.spice: build/logic/layout.spice build/synth/column_logic.v scripts/logic_to_spice.py
+build/logic/column_logic.spice: build/logic/layout.spice build/logic/routed.json scripts/logic_to_spice.py
 	python3 scripts/logic_to_spice.py build/synth/column_logic.json build/logic/layout.spice $@
 
 # Whole column at the typical corner

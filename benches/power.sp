@@ -95,7 +95,7 @@ save i(vdd) i(vlogic) i(vpre) i(vtrim_lo) i(vtrim_hi) i(vclock) v(strobe_in) v(d
 * Run a warm-up conversion and one measured conversion
 * Every stage has been reset once by half-tick 12 of the warm-up conversion, so the window runs
 * from the middle of that half-tick to the same point of the next conversion. Only one conversion
-* is measured, because each costs about 11 minutes of CPU at tt. Windows whose steps have opposite
+* is measured, because each costs about 2 minutes of CPU at tt. Windows whose steps have opposite
 * signs differ by about 2%.
 echo "power: simulating the column and its logic to the end of the window"
 let t_start = t_first + 12.5 * t_half
@@ -157,10 +157,13 @@ let vpre_power_uw = -level_pre * charge_pre * scale
 let trim_power_uw = -(level_lo * charge_lo + level_hi * charge_hi) * scale
 let power_uw = analog_power_uw + logic_power_uw + vpre_power_uw + trim_power_uw
 
-* Split the column's share at the operating point
-* The logic starts in reset, where every switch is idle and the CTA draws nothing, so the column's
-* vdd current at time zero is the bias generator's plus leakage.
-let static_power_uw = -1e6 * supply * i(vdd)[0]
+* Split the column's share in reset
+* The logic holds every switch idle in reset and the CTA draws nothing, so the column's vdd current
+* just before the first clock edge at 50 ns is the bias generator's plus leakage. It is read there
+* rather than at the operating point, whose comparator latch can draw tens of uA until the transient
+* resolves it.
+meas tran idle_current find i(vdd) at=49n
+let static_power_uw = -1e6 * supply * idle_current
 let switching_power_uw = analog_power_uw - static_power_uw
 let vpre_energy_pj = -1e12 * level_pre * charge_pre
 let vpre_charge_pc = -1e12 * charge_pre

@@ -107,7 +107,8 @@ Results
 Every figure below comes from ``signoff run signoff/lodix.toml`` and ``signoff run signoff/strip.toml``
 in the CI run of commit dea98e3, except the strip gain, which names its run. The strip (trim array,
 CTA cascade and comparator) is the extracted layout, capacitance only. The bias generator, input,
-column sinks, drivers and logic are schematics, because only the strip is drawn. The untrimmed offset and its spread are taken before trim, at code 32
+column sinks and drivers are schematics, because only the strip is drawn. The logic runs as RTL,
+except in the power figures, which simulate it as extracted from its routed layout. The untrimmed offset and its spread are taken before trim, at code 32
 with the half-LSB unit off. Every other column figure is taken after calibration.
 
 .. list-table::

@@ -331,3 +331,9 @@ covering test is not built yet, the row says so and the item stands in ``signoff
      - minor
      - None yet. No row reads them, and the datasheet does not quote them.
      - none
+   * - 35
+     - Simulated as extracted from its routed layout, the logic drew 12.08 uW with its clock pin, not
+       2.40, and the column 21.30 uW.
+     - serious
+     - Four count registers, gated search clock, no 4 MHz tree or port buffers.
+     - power and logic_power rows

@@ -3,7 +3,8 @@ Design failures
 
 Each note gives what failed, its cause and its fix, in the order the failures were met. All runs are
 schematic simulations at the corner named, except those under Strip layout and Column model, which
-simulate the extracted strip.
+simulate the extracted strip, and those under Column logic, which simulate the logic as extracted
+from its layout.
 
 CTA stage and cascade
 ---------------------
@@ -368,6 +369,50 @@ Inner nets renamed by extraction
    strip names a net xcascade_s1p where the schematic has xcascade.s1p, and signoff did not rename
    these probes, which reach the strip through the column's instance. The benches now use the
    extracted names.
+
+Column logic
+------------
+
+Logic power read from the kit's cell netlists
+   The power bench simulated the synthesized logic as the kit's SPICE cells, whose transistors have no
+   junction areas, with no wiring between the cells. It read the logic at 2.20 uW and the column at
+   11.63 uW at tt. The same netlist with every cell extracted from the kit's Magic view drew 3.66 uW
+   alone in bypass. The power bench now simulates the routed logic as Magic extracts it from its
+   layout.
+
+Clock tree of clkbuf_16 on the 4 MHz clock
+   Extracted from its routed layout, the logic drew 11.86 uW and the column 21.30 uW at tt. The stock
+   flow had given the 4 MHz clock nine clkbuf_16 for four registers and the clock gate, three of them
+   delay buffers ahead of the registers' branch, and every output a clkdlybuf4s15_1. The flow now
+   builds a tree of clkbuf_1 for the gated search clock alone, without delay buffers or dummy loads,
+   and adds no port buffers.
+
+Ten flip-flops on the 4 MHz clock
+   The kit's Liberty gives a dfrtp_1 about 35 fJ of internal energy a clock cycle, 0.14 uW at 4 MHz
+   before its output moves. The sequencer had eight count registers in two Gray pairs and two
+   synchronizer registers on the clock. The count is now four registers, the synchronizer is clocked
+   through the search gate, and the gate shuts once the search is done, so its twenty registers stop
+   as well.
+
+Phase glitches from a parity-decoded count
+   The first four-register count, a Gray count on the falling edge and a toggle on the rising edge
+   whose parity gave the lowest bit, glitched the strobe and stage 4's freeze rail to rail for 0.3 ns
+   at the start of half-tick 14, in a simulation of the synthesized logic with extracted cells. Every
+   phase is now written so that it reads each count register once, in the one 16-state cycle that
+   allows it up to the order of the registers, and make checks the routed netlist for it. The check
+   finds 21 phases of 22 at fault in the old count's synthesized netlist.
+
+Hold buffers on the count registers
+   The phase outputs were timed against the mean clock arrival of all registers, which the 22
+   registers behind the clock gate set about 0.5 ns late, so every phase missed hold by up to 0.22 ns
+   at ff_n40C_1v95 and the flow put delay gates on the count registers' outputs, which drew about
+   0.5 uW in a simulation of the logic alone. The gated search clock is now a clock of its own in the
+   constraints, and the phases are timed against the count registers.
+
+Outputs merged by the flow
+   Two pairs of phases are the same signal. With port buffers off, the flow's timing-driven placement
+   removed the buffers that synthesis had given them, each pair shared one net, and the extraction
+   kept one pin of each. Placement is no longer timing driven, which keeps those buffers.
 
 Column model
 ------------

@@ -6,8 +6,15 @@ source /opt/signoff/sdc.tcl
 set period 250.0
 set half_period [expr {$period / 2}]
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty -setup 0.2 [get_clocks clk]
-set_clock_uncertainty -hold 0.1 [get_clocks clk]
+
+# Gated search clock
+# The search registers sit behind the clock gate, so each port group is timed against the mean
+# arrival at the registers that launch or capture it, and the phases are not held back by the
+# gate's delay.
+create_generated_clock -name search_clock -source [get_ports clk] -divide_by 1 \
+  [get_pins search_gate/GCLK]
+set_clock_uncertainty -setup 0.2 [get_clocks {clk search_clock}]
+set_clock_uncertainty -hold 0.1 [get_clocks {clk search_clock}]
 
 # Drive and load
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
@@ -30,8 +37,9 @@ set search [get_ports {trim[*] cal_busy cal_done half}]
 # rising edge that starts half-tick 2. code_in and cal_bypass get the same budget.
 set input_budget 50.0
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max $input_budget $sampled
-set_input_delay {*}$outside -min 0.0 $sampled
+set search_outside [at_mean_arrival search_clock]
+set_input_delay {*}$search_outside -max $input_budget $sampled
+set_input_delay {*}$search_outside -min 0.0 $sampled
 
 # Outputs
 # The phases change on both edges and must settle within 20 ns of each. The search outputs change
@@ -43,8 +51,8 @@ set_output_delay {*}$outside -max $output_budget $phases
 set_output_delay {*}$outside -min 0.0 $phases
 set_output_delay {*}$outside -clock_fall -add_delay -max $output_budget $phases
 set_output_delay {*}$outside -clock_fall -add_delay -min 0.0 $phases
-set_output_delay {*}$outside -max $output_budget $search
-set_output_delay {*}$outside -min 0.0 $search
+set_output_delay {*}$search_outside -max $output_budget $search
+set_output_delay {*}$search_outside -min 0.0 $search
 
 # Asynchronous reset
 set_input_delay {*}$outside 0.0 [get_ports rst_n]

@@ -29,7 +29,9 @@ esac
 rm -rf "$work"
 mkdir -p "$work"
 
-# Synthesize, place and route
+# Place and route the netlist that make synthesizes
+netlist=$root/build/synth/column_logic.v
+[[ -s $netlist ]] || { echo "flow: $netlist is missing, run make synth first" >&2; exit 1; }
 echo "flow: ORFS from $FLOW_HOME, sky130hd, in $work"
 start=$SECONDS
 if ! (cd "$work" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \

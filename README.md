@@ -24,8 +24,9 @@ parked before each hold. The logic sequences every phase from a 4 MHz clock, on 
 Every figure below is made by `signoff run signoff/lodix.toml` and `signoff run signoff/strip.toml` on
 commit dea98e3 in the CI run of a clean clone, unless its row names another run. The strip (trim array, CTA cascade and
 comparator) is simulated as extracted from its layout, capacitance only. The bias generator, input,
-column sinks, drivers and logic are simulated as schematics, because the specification draws the strip
-alone, so signoff labels every row of signoff/lodix.toml "met on the schematic". The untrimmed offset is taken at code 32
+column sinks and drivers are simulated as schematics, because the specification draws the strip alone,
+and the logic runs as RTL under d_cosim, except in the power bench, which simulates the logic as
+extracted from its routed layout. signoff labels every row of signoff/lodix.toml "met on the schematic". The untrimmed offset is taken at code 32
 before trim, and every other column figure after calibration.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -188,13 +189,14 @@ make test
 ```
 
 `make` alone builds the leaf netlists from xschem, the strip layout from Magic Tcl (build/layout/strip.gds),
-the Verilator library that d_cosim loads, and the logic synthesized to sky130_fd_sc_hd cells, in Verilog
-and in SPICE. `make layout-plot` renders doc/strip_layout.png from the built layout with KLayout. CI runs `.ci/run`, which builds from source,
+the Verilator library that d_cosim loads, the logic synthesized to sky130_fd_sc_hd cells, and the logic
+placed and routed by the kit's stock OpenROAD flow (build/flow, about 2 minutes) and extracted from its
+layout with Magic for the power bench (build/logic/column_logic.spice). `make layout-plot` renders doc/strip_layout.png from the built layout with KLayout. CI runs `.ci/run`, which builds from source,
 runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 `make reltol` runs the trip point at code 32 and the cascade gain with reltol ten times tighter, at tt and
 ss_cold. `make crossings` runs the block benches at the crossings of the supply, temperature and passive
 ranges, and `make startup-calibration` runs a calibration from a supply ramp. They are too long for CI.
-`scripts/flow.sh` places and routes the logic with the kit's stock OpenROAD flow in `build/flow`, times
+`scripts/flow.sh` places and routes the netlist that `make synth` writes with the kit's stock OpenROAD flow, times
 it at the slow and the fast corner, and prints the worst slacks and the routing violations left. It
 stops with an error after 10 minutes.
 
@@ -233,6 +235,15 @@ set, code_in is used as it is and the half-LSB unit stays off.
 | 11 | stage 1 reset with its gates at their off rails, inputs held at vpre |
 | 12 | stage 1 precharged until its release at half-tick 1; stage 4 reset, comparator reset |
 | 13, 14 | stage 4 precharged (stage 3 frozen), released (stage 3 shorted); the search reads the decision at 14 |
+
+The count is a cycle of 16 states of four registers, two stepped on rising edges and two on falling
+edges, and one register changes a half-tick. In this cycle every phase can be written so that it reads
+each register once, so no phase can glitch while a register changes. `make` checks the routed netlist
+for this (scripts/glitch_check.py) and stops where a phase reads a count register along two paths or
+through a cell that reads an input twice. The search registers and the reset synchronizer are clocked
+through the kit's clock gate, which opens once a conversion while the search runs and stays shut after
+it, so only the four count registers and the gate see the 4 MHz clock. The flow builds a clock tree
+for the gated clock alone and adds no port buffers.
 
 In reset the sequencer holds the count at half-tick 11, so the first conversion after release runs the
 whole stage 1 precharge. The stage drivers order the events inside a precharge half-tick: the freeze
@@ -346,7 +357,7 @@ fail on the copy while it passes on the project.
 | `model/` | real-number model of the column around the column logic |
 | `flow/` | OpenROAD-flow-scripts configuration, constraints and timing script of the logic |
 | `benches/` | ngspice testbenches and the bench models of the pixel and the phases |
-| `scripts/` | netlisting, logic to SPICE, the figures of the column and noise benches, and the logic bench runner |
+| `scripts/` | netlisting, the routed logic's extraction, its wrapper and its glitch check, the figures of the column and noise benches, and the logic bench runner |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | the project's own tests |
 | `doc/` | design review table, failure notes and the strip layout picture |
