@@ -105,7 +105,7 @@ Results
 -------
 
 Every figure below comes from ``signoff run signoff/lodix.toml`` and ``signoff run signoff/strip.toml``
-in the CI run of commit dea98e3, except the strip gain, which names its run. The strip (trim array,
+in the CI run of commit 8f0d8f3, except the strip gain, which names its run. The strip (trim array,
 CTA cascade and comparator) is the extracted layout, capacitance only. The bias generator, input,
 column sinks and drivers are schematics, because only the strip is drawn. The logic runs as RTL,
 except in the power figures, which simulate it as extracted from its routed layout. The untrimmed offset and its spread are taken before trim, at code 32
@@ -166,7 +166,13 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - open
    * - power, uW, without the column sink current
      - at most 12
-     - 11.63
+     - 11.58
+     - 
+     - 
+     - met
+   * - logic power, uW, logic supply and clock pin
+     - at most 2.5
+     - 2.20
      - 
      - 
      - met
@@ -196,8 +202,8 @@ with the half-LSB unit off. Every other column figure is taken after calibration
      - met
    * - model trip against the transistors' at the model's code, uV (model and extracted strip)
      - at most 60
-     - 1.07
-     - 6.46
+     - 1.10
+     - 3.54
      - 1.42
      - met
    * - trim LSB of bit 1 alone, uV (half the trip change from code 32 to 34)
@@ -239,7 +245,7 @@ Column model
 A real-number model of the column (model/column.sv) runs the same logic as the transistors. Its
 parameters come from transistor runs at each corner: the trip at code 32, the mean trim step from code
 24 to 40, the cascade gain and its split over the stages, and the noise. In the same CI run the model's
-trip at its calibrated code lies within 1.07, 6.46 and 1.42 uV of the transistors' at tt, ss_cold and
+trip at its calibrated code lies within 1.10, 3.54 and 1.42 uV of the transistors' at tt, ss_cold and
 ff_hot. With the noise of commit fe77888 (273 to 325 uV rms), 1000 seeded calibrations of the model at
 each corner (``make calibration-spread`` on that commit, not rerun since) put the trimmed trip at a mean of 541.1, 540.6 and 545.0 uV with a sigma of 133.0, 113.9 and 154.6 uV, and
 774, 650 and 724 of them within 350 to 650 uV. A single calibration of the transistors lands within the
@@ -250,8 +256,11 @@ Logic
 
 The logic passes its self-checking bench around the model and the reset test in Icarus with no failure
 and no unknown output. Through the kit's stock OpenROAD flow on sky130_fd_sc_hd it routes with no
-violation, with a setup slack of 15.75 ns at ss_n40C_1v60 and a hold slack of 0.104 ns at ff_n40C_1v95,
-both with a 5% derate.
+violation, with a setup slack of 16.03 ns at ss_n40C_1v60 and a hold slack of 0.148 ns at ff_n40C_1v95,
+both with a 5% derate. Only four count registers and the clock gate see the 4 MHz clock, with no clock
+tree, and the search registers stop once the search is done. As extracted from its routed layout, the
+logic draws 2.02 uW from its supply and 0.18 uW through its clock pin at tt, of the column's 11.58 uW.
+Each phase reads each count register once, so it cannot glitch while one changes.
 
 Layout
 ------

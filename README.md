@@ -22,7 +22,7 @@ parked before each hold. The logic sequences every phase from a 4 MHz clock, on 
 ## Results
 
 Every figure below is made by `signoff run signoff/lodix.toml` and `signoff run signoff/strip.toml` on
-commit dea98e3 in the CI run of a clean clone, unless its row names another run. The strip (trim array, CTA cascade and
+commit 8f0d8f3 in the CI run of a clean clone, unless its row names another run. The strip (trim array, CTA cascade and
 comparator) is simulated as extracted from its layout, capacitance only. The bias generator, input,
 column sinks and drivers are simulated as schematics, because the specification draws the strip alone,
 and the logic runs as RTL under d_cosim, except in the power bench, which simulates the logic as
@@ -38,7 +38,8 @@ before trim, and every other column figure after calibration.
 | untrimmed_offset, uV, least and greatest of 30 samples | within +-1900 | -404 to +475 | -2034 to +1145, 1 sample without a value | -872 to +1149, 6 samples without a value | open |
 | offset_spread, uV, one sigma (stretch) | at most 400 | 227 | 760 of 29 samples | 432 of 24 samples | open |
 | noise, uV rms (estimate) | at most 120 | 290.1 | | 339.9 | open |
-| power, uW | at most 12 | 11.63 | | | met |
+| power, uW | at most 12 | 11.58 | | | met |
+| logic_power, uW, logic supply and clock pin (own row) | at most 2.5 | 2.20 | | | met |
 | bias_startup_time, us | at most 20 | 3.87 | 4.52 | 3.24 | met |
 | bias_startup_current, uA | at least 0.5 | 4.19 | 2.96 | 5.54 | met |
 | strip_gain, V/V, extracted strip alone (`signoff run signoff/strip.toml` on commit 5306636) | at least 120 | 267.2 | 375.3 | 208.2 | met |
@@ -46,11 +47,11 @@ before trim, and every other column figure after calibration.
 | trim_lsb, uV (own row) | 90 to 110 | 97.9 | 104.7 | 90.1 | met |
 | bit1_lsb, uV, trim LSB of bit 1 alone (own row) | 90 to 110 | 103.7 | 110.5 | 95.7 | open |
 | trip_point_tight, uV (stretch) | 400 to 600 | 520.6 | 451.8 | 568.2 | met |
-| model_trip, uV between the model's trip and the transistors' (model and extracted strip) | at most 60 | 1.07 | 6.46 | 1.42 | met |
+| model_trip, uV between the model's trip and the transistors' (model and extracted strip) | at most 60 | 1.10 | 3.54 | 1.42 | met |
 | logic_bench, failures (model, Icarus) | 0 | 0 | | | met |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| flow_setup, ns of setup slack at ss_n40C_1v60 with 5% derate | at least 0 | 15.75 | | | met |
-| flow_hold, ns of hold slack at ff_n40C_1v95 with 5% derate | at least 0 | 0.104 | | | met |
+| flow_setup, ns of setup slack at ss_n40C_1v60 with 5% derate | at least 0 | 16.03 | | | met |
+| flow_hold, ns of hold slack at ff_n40C_1v95 with 5% derate | at least 0 | 0.148 | | | met |
 | flow_route, routing violations | 0 | 0 | | | met |
 
 With Gaussian noise of the estimated rms about the measured trip, 3.6% of decisions at 0 mV and 4.9%
@@ -60,8 +61,14 @@ figures of this table, not simulated.
 The calibrations end at code 37 at tt, 36 at ss_cold and 38 at ff_hot. A sample without a value gives
 no pair of conversions with a slope within 100 to 400 V/V (one at ss_cold, six at ff_hot), and the
 ss_cold sample at -2034 uV lies beyond the limit. The power figure counts the energy that vdd, the
-logic's supply, vpre and the trim levels deliver: 9.37 uW for the analog supply (3.35 uW static),
-2.20 uW for the logic and 0.20 uW for the clock.
+logic's supply, vpre and the trim levels deliver: 9.50 uW for the analog supply (3.34 uW idle in
+reset), 2.02 uW for the logic and 0.18 uW for the clock. The logic's extraction includes its devices'
+junctions and its wiring capacitance, lumped to ground.
+
+model_trip moved from 6.46 to 3.54 uV at ss_cold with the four-register count (the model bench at
+ss_cold on commit 89e5183 against this run). The comparator input of its transistor run moved by up
+to 1.05 mV at the steps around the trip, although the logic's phases are the same half-tick by
+half-tick. The cause was not traced.
 
 The gain bench reads bit1_lsb as half the trip change from code 32 to code 34, the only code it runs
 whose trim bits 0 and 1 differ, so the row sees the two bits exchanged (doc/design_review.rst, case 31).
@@ -95,35 +102,38 @@ hold opening lie within 3.9 mV of the column's.
 
 ## Bench cost
 
-From the CI run of commit dea98e3, on 8 cores with every core busy. CPU is ngspice's analysis time,
-memory its largest program size.
+From the CI run of commit 8f0d8f3, on 8 cores with every core busy. CPU is ngspice's analysis time,
+memory its largest program size. Only the power bench's memory comes from that run (the largest of
+the whole run), and the others from the CI run of commit dea98e3.
 
 | Bench | Conversions | Accepted timepoints | CPU, s | Memory, MB |
 |---|---|---|---|---|
-| column, each corner | 63 | 155,274 to 163,814 | 1515 to 1713 | 979 |
-| offset, each of 90 samples | 3 | 4,363 to 4,741 | 52.4 on average, at most 72.9 | 474 |
-| gain, each corner | 20 | 39,127 to 39,514 | 380 to 400 | 484 |
-| noise, tt and ff_hot | 15 | 18,790 and 18,956 | 239 and 254 | 664 |
-| power, tt | 2 | 5,288 | 377 | 1727 |
-| startup, each corner | 0 | about 8,060 | 1.9 to 2.3 | 71 |
-| model, each corner (trips at 3 codes, noise, bypassed column) | 25 | 32,936 to 35,164 | 393 to 447 | 955 |
+| column, each corner | 63 | 155,249 to 163,796 | 1307 to 1469 | 979 |
+| offset, each of 90 samples | 3 | 4,363 to 4,741 | 42.2 on average, at most 70.0 | 474 |
+| gain, each corner | 20 | 39,127 to 39,514 | 335 to 381 | 484 |
+| noise, tt and ff_hot | 15 | 18,956 and 18,790 | 232 and 243 | 664 |
+| power, tt | 2 | 5,539 | 367 | 1796 |
+| startup, each corner | 0 | about 8,060 | 2.0 to 2.5 | 71 |
+| model, each corner (trips at 3 codes, noise, bypassed column) | 25 | 32,925 to 34,960 | 358 to 417 | 955 |
 | strip, each corner (`signoff run signoff/strip.toml` on commit 5306636) | 6 | 12,875 to 13,133 | 23.4 to 24.2 | 206 |
 
-The spec and fault stages of `signoff run signoff/lodix.toml` took 247.5 CPU-minutes of ngspice
-analysis and about 40 minutes of wall time, over the 200 CPU-minute budget. Part of it is the parked
+The spec and fault stages of `signoff run signoff/lodix.toml` took 211.7 CPU-minutes of ngspice
+analysis, and the whole CI run about 36 minutes of wall time, over the 200 CPU-minute budget. Part of it is the parked
 gates: the park pulse and the hold's own end add events to every stage's precharge, which raised the
 column bench from about 127,000 to 159,000 timepoints and the gain bench from 33,300 to 39,300 (one
 more conversion included). The rest is the time per timepoint, which about doubled against the CI run
 of commit 384ad0b (127 CPU-minutes) for benches whose timepoints barely moved, such as the offset
-bench (25.8 s a sample then, 52.4 now). Run alone on commit 2713cf1, the model bench took 199 to 236 s
+bench (25.8 s a sample then, 42.2 now). Run alone on commit 2713cf1, the model bench took 199 to 236 s
 a corner. The column and model benches over their budgets and the CI total stand in
 `signoff/pending`.
 
 The power bench is over its 1 GB memory budget, and the memory is spent as the netlist is read, not in
 the transient. ngspice keeps the expanded netlist, in which every instance of the kit's transistor
 subcircuits carries its own copy of its device's binned model cards, commented out but not freed, about
-0.6 MB a transistor. The logic's 1800 MOS parse to 1.30 GB alone and the column to 0.41 GB, while the
-transient, KLU and the saved vectors add about 20 MB. The row stands in `signoff/pending`.
+0.6 MB a transistor. The logic as extracted from its routed layout holds 2087 MOS. On commit 2713cf1,
+when the logic's 1800 MOS came from the kit's cell netlists, they parsed to 1.30 GB alone and the
+column to 0.41 GB, while the transient, KLU and the saved vectors added about 20 MB. The row stands in
+`signoff/pending`.
 
 ## Strip layout
 
@@ -157,7 +167,7 @@ The picture is generated by `make layout-plot` (scripts/layout_plot.py) from the
 | comparator bench at ss_cold, first cut | decision 290 ns at vpre - 0.3 V and 0.55 ns at vpre + 0.3 V with 10 mV in, 5 of 5 correct |
 | `make calibration-spread` on commit fe77888 (the circuit and benches of 384ad0b): the model bench at each corner, then 1000 seeded calibrations a corner with the corner's noise | trimmed trip mean 541.1, 540.6 and 545.0 uV, sigma 133.0, 113.9 and 154.6 uV at tt, ss_cold and ff_hot; 774, 650 and 724 of 1000 within 350 to 650 uV, because the noise is 2 to 3 times its limit |
 | `signoff sim signoff/lodix.toml model --corner ss_cold` on commits 7275a72 and 2713cf1, one after the other beside other simulations | 36,977 timepoints and 264.3 s before (offset deck 3,699, 3,748 and 3,707, noise 16,229, bypassed column 9,593), 28,400 and 235.5 s after (offset deck 7,671, noise 16,229, bypassed column 4,500); the noise bench took 125.0 and 144.2 s of them |
-| `signoff sim signoff/lodix.toml flow` on commit 525561f: the logic through the stock ORFS flow on sky130hd, with 5% derates | setup slack 15.75 ns at ss_n40C_1v60, hold slack 0.104 ns at ff_n40C_1v95, 0 routing violations, 2.7 minutes |
+| `signoff sim signoff/lodix.toml power --corner tt` on commit 89e5183: the logic of ten flip-flops on the 4 MHz clock, extracted from the stock flow's routed layout, with its clock tree of clkbuf_16 and its port buffers | 21.30 uW (analog supply 9.37, logic supply 11.86, clock pin 0.22), logic_and_clock_uw 12.08 |
 | `signoff sim signoff/lodix.toml gain` at each corner on copies of commits 7275a72 and a723e1c with tests/faults/blocking_capacitor_size.patch applied | trim_lsb 54.4, 58.8 and 49.6 uV at tt, ss_cold and ff_hot on both, and cascade gain 195.4, 233.9 and 162.0 V/V |
 | the same on copies of commit fb0e956 with trim bits 0 and 1 exchanged in the trim driver, once by the bit inverters' inputs written off3,off2,off0,off1 (review case 31) and once by the NAND inputs written code5,code4,code3,code2,code0,code1 | bit1_lsb 47.0, 29.7 and 85.7 uV at tt, ss_cold and ff_hot for the first, 54.5 and 50.4 uV at tt and ff_hot for the second; trim_lsb and code_step move by 0.3 uV at most |
 
@@ -190,7 +200,7 @@ make test
 
 `make` alone builds the leaf netlists from xschem, the strip layout from Magic Tcl (build/layout/strip.gds),
 the Verilator library that d_cosim loads, the logic synthesized to sky130_fd_sc_hd cells, and the logic
-placed and routed by the kit's stock OpenROAD flow (build/flow, about 2 minutes) and extracted from its
+placed and routed by the kit's stock OpenROAD flow (build/flow, 2 to 3 minutes) and extracted from its
 layout with Magic for the power bench (build/logic/column_logic.spice). `make layout-plot` renders doc/strip_layout.png from the built layout with KLayout. CI runs `.ci/run`, which builds from source,
 runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs `make test`.
 `make reltol` runs the trip point at code 32 and the cascade gain with reltol ten times tighter, at tt and
