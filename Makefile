@@ -87,7 +87,7 @@ $(FLOW_RESULTS)/6_final.gds: build/synth/column_logic.v flow/config.mk flow/colu
   flow/post_cts.tcl flow/timing.tcl scripts/flow.sh
 	scripts/flow.sh build/flow
 
-build/logic/routed.json: $(FLOW_RESULTS)/6_final.gds
+build/logic/routed.json: $(FLOW_RESULTS)/6_final.gds scripts/glitch_check.py
 	@mkdir -p $(@D)
 	yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; \
 	  hierarchy -top column_logic; write_json $@"

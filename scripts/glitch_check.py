@@ -17,10 +17,10 @@ SEQUENTIAL = re.compile(r"^(s?df|edf|sdl|dl(?!y))")
 CLOCK_GATE = re.compile(r"^s?dlclkp")
 CLOCK_BUFFER = re.compile(r"^(clk)?(inv|buf|bufinv|invlp|dlybuf\w*|dlygate\w*|dlymetal\w*)$")
 READ_ONCE = re.compile(
-    r"^(clk)?(inv|buf|bufinv|invlp|dlybuf\w*|dlygate\w*|dlymetal\w*)$"
-    r"|^(and|or|nand|nor)\d(b|bb)?$"
-    r"|^[ao]\d+(bb\d+)?b?(oi|ai|o|a)$"
-    r"|^conb$")
+    CLOCK_BUFFER.pattern
+    + r"|^(and|or|nand|nor)\d(b|bb)?$"
+    + r"|^[ao]\d+(bb\d+)?b?(oi|ai|o|a)$"
+    + r"|^conb$")
 CLOCK_PINS = ("CLK", "CLK_N")
 
 

@@ -65,7 +65,7 @@ def rename(text, names):
         if first in (".subckt", ".ends") or first.startswith("x"):
             inside_instance = first.startswith("x")
             line = renamed(line)
-        elif first == "+" or line.startswith("+"):
+        elif first.startswith("+"):
             if inside_instance:
                 line = renamed(line)
         else:
