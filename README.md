@@ -65,10 +65,11 @@ logic's supply, vpre and the trim levels deliver: 9.50 uW for the analog supply 
 reset), 2.02 uW for the logic and 0.18 uW for the clock. The logic's extraction includes its devices'
 junctions and its wiring capacitance, lumped to ground.
 
-model_trip moved from 6.46 to 3.54 uV at ss_cold with the four-register count (the model bench at
-ss_cold on commit 89e5183 against this run). The comparator input of its transistor run moved by up
-to 1.05 mV at the steps around the trip, although the logic's phases are the same half-tick by
-half-tick. The cause was not traced.
+model_trip at ss_cold is not repeatable to a few uV. It read 6.46 uV in the CI run of commit dea98e3
+and in the model bench at ss_cold on commit 89e5183, 3.54 uV in this run, and 6.45 uV in the CI run of
+commit ac019ff, whose logic is the same as this run's. The comparator input of its transistor run
+differed by up to 1.05 mV at the steps around the trip between the runs that read 6.46 and 3.54 uV.
+The cause was not traced.
 
 The gain bench reads bit1_lsb as half the trip change from code 32 to code 34, the only code it runs
 whose trim bits 0 and 1 differ, so the row sees the two bits exchanged (doc/design_review.rst, case 31).
